@@ -7,13 +7,15 @@ import numpy as np
 
 from measure.codes import MeasureError, column, load_wrdata, read_header
 
-CASES = ["ramp_1us", "ramp_100us", "late_ibias", "late_vref", "late_vdd"]
+CASES = ["ramp_1us", "ramp_100us", "late_ibias", "late_vref", "late_vdd", "code0", "code31"]
 NO_BIAS = "no_ibias"
-COLUMNS = ["time", "v(vddh)", "v(vdd)", "v(vref)", "i(vbias)", "v(vq)"]
+COLUMNS = ["time", "v(vddh)", "v(vdd)", "v(vref)", "i(vbias)", "v(vq)", "v(vtap)"]
 # where each input counts as arrived: VDDH at 2.7 V less the drop on its
 # source resistance, the others just under their lowest corner value
 ARRIVED = {"v(vddh)": 2.69, "v(vdd)": 1.07, "v(vref)": 1.18, "i(vbias)": 9.9e-6}
 BAND = 0.005
+# the settled rail must sit this close to twice the trim tap
+TARGET_TOLERANCE = 0.005
 # the last part of each record gives the final value
 FINAL_SPAN = 1e-6
 
@@ -66,9 +68,18 @@ def settle_time(time, vq, start):
     return max(0.0, float(entered) - start), final
 
 
+def check_target(time, final, vtap):
+    """The settled rail must be twice the tap of the code that the pins set."""
+    tail = time >= time[-1] - FINAL_SPAN
+    target = 2.0 * float(np.mean(vtap[tail]))
+    if abs(final - target) > TARGET_TOLERANCE * target:
+        raise MeasureError(f"the rail settles at {final:.4f} V, not at twice the tap ({target:.4f} V)")
+
+
 def case_figures(time, signals):
     vq = signals["v(vq)"]
     settle, final = settle_time(time, vq, start_time(time, signals))
+    check_target(time, final, signals["v(vtap)"])
     return float(np.max(vq)), settle, final
 
 

@@ -4,8 +4,15 @@
 
 * reference and regulator
 xtrim VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vtap VDDH VDD VSS trim_divider
-xota vfb vtap gate IBIAS VDDH VSS ota
+xota vfb_ota vtap gate IBIAS VDDH VSS ota
 xpass gate vq vfb VDDH VSS pass_stage
+xshunt vq sense IBIAS VDDH VSS rail_shunt
+
+* loop probes, opened by the loop bench through their ac values
+vprobe vfb_ota vfb dc 0 ac 0
+iprobe VSS vfb_ota dc 0 ac 0
+vlocal sense vq dc 0 ac 0
+ilocal VSS sense dc 0 ac 0
 
 * quantizers, latches, encoder
 xbank VIN t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vq VSS tiq_bank

@@ -43,12 +43,13 @@ def injections(gain):
     return results
 
 
-def write_case(folder, point, gain):
+def write_case(folder, point, gain, loop_name="main"):
+    prefix, node_name, probe_name = loop.LOOPS[loop_name]
     v1, i1, v2, i2 = injections(gain)
     for name, node, probe in [("voltage", v1, i1), ("current", v2, i2)]:
         rows = np.column_stack([FREQUENCY, node.real, node.imag, probe.real, probe.imag])
-        header = "frequency v(vfb_ota) v(vfb_ota) i(vprobe) i(vprobe)"
-        np.savetxt(folder / f"loop_{name}_{point}.txt", rows, header=header, comments="")
+        header = f"frequency {node_name} {node_name} {probe_name} {probe_name}"
+        np.savetxt(folder / f"{prefix}_{name}_{point}.txt", rows, header=header, comments="")
 
 
 def test_tian_formula_returns_the_loop_gain():
@@ -76,6 +77,69 @@ def test_unequal_margins_pick_the_worst_in_both_orders(tmp_path, monkeypatch):
         write_case(tmp_path, "0.81", last)
         results = {point: loop.point_margins(str(tmp_path), point) for point in loop.POINTS}
         assert loop.figures(results)["pm_deg"] == pytest.approx(low_margin, abs=0.5)
+
+
+def test_local_loop_sets_the_worst_margin(tmp_path):
+    main_gain = two_pole(3000, 1e3, 30e6)
+    weak = two_pole(200, 1e5, 20e6)
+    strong = two_pole(100, 1e5, 300e6)
+    weak_margin = expected_margin(200, 1e5, 20e6)[0]
+    assert weak_margin < expected_margin(3000, 1e3, 30e6)[0] - 10
+    for first, last in [(weak, strong), (strong, weak)]:
+        results, local = {}, {}
+        for point, gain in zip(loop.POINTS, [first, strong, last]):
+            write_case(tmp_path, point, main_gain)
+            write_case(tmp_path, point, gain, "local")
+            results[point] = loop.point_margins(str(tmp_path), point)
+            local[point] = loop.point_margins(str(tmp_path), point, "local")
+        values = loop.figures(results, local)
+        assert values["local_pm_deg"] == pytest.approx(weak_margin, abs=0.5)
+        assert values["pm_deg"] == pytest.approx(weak_margin, abs=0.5)
+        assert values["main_pm_deg"] > weak_margin + 10
+
+
+def test_wrong_sign_fails():
+    # about 259 deg once moved to the nearest multiple of 360, as the first cut read it
+    gain = -two_pole(1000, 1e3, 5e6)
+    with pytest.raises(MeasureError):
+        loop.margins(FREQUENCY, gain)
+
+
+def test_least_margin_over_three_crossings():
+    # a resonance lifts the gain back above one after the first crossing
+    def gain_at(frequency):
+        s = 2j * np.pi * frequency
+        peak = 1.0 / (1 + 0.02 * s / (2 * np.pi * 2e7) + (s / (2 * np.pi * 2e7)) ** 2)
+        return 2e3 / (1 + s / (2 * np.pi * 1e3)) / (1 + s / (2 * np.pi * 1e9)) * peak
+
+    frequency = np.logspace(1, 9, 4001)
+    _, unity, margin = loop.margins(frequency, gain_at(frequency))
+    fine = np.logspace(1, 9, 800001)
+    dense = gain_at(fine)
+    above = np.abs(dense) > 1
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    assert len(crossings) == 3
+    phase = np.degrees(np.unwrap(np.angle(dense)))
+    phase -= 360 * np.round(phase[0] / 360)
+    want = [180 - abs(phase[k]) for k in crossings]
+    assert want[0] > min(want) + 30
+    assert margin == pytest.approx(min(want), abs=1)
+    assert unity == pytest.approx(fine[crossings[int(np.argmin(want))]], rel=0.01)
+
+
+def test_band_pass_loop_reads_both_crossings():
+    # the local loop fades below its hold corner, so its gain rises through one first
+    s = 2j * np.pi * FREQUENCY
+    gain = 50 * (s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 2e6)) / (1 + s / (2 * np.pi * 2e8))
+    peak_gain, unity, margin = loop.margins(FREQUENCY, gain)
+    assert peak_gain == pytest.approx(20 * np.log10(50), abs=0.5)
+    # the falling crossing near 90 MHz lags by about 113 deg, the rising one near 200 Hz leads by 89
+    fine = np.logspace(6, 9, 300001)
+    z = 2j * np.pi * fine
+    dense = 50 * (z / (2 * np.pi * 1e4)) / (1 + z / (2 * np.pi * 1e4)) / (1 + z / (2 * np.pi * 2e6)) / (1 + z / (2 * np.pi * 2e8))
+    k = np.argmin(np.abs(np.abs(dense) - 1))
+    assert unity == pytest.approx(fine[k], rel=0.02)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(dense[k])), abs=0.5)
 
 
 def test_no_unity_crossing_fails():

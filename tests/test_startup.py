@@ -15,7 +15,9 @@ def record(peak=1.25, final=1.10, ramp=1e-6, settle_from=1e-6, bias_at=0.0):
     bias = -10e-6 * np.clip((TIME - bias_at) / 1e-7, 0, 1)
     vq = np.where(TIME < settle_from, peak * TIME / settle_from,
                   final + (peak - final) * np.exp(-(TIME - settle_from) / TAU))
-    return TIME, {"v(vddh)": vddh, "v(vdd)": vdd, "v(vref)": vref, "i(vbias)": bias, "v(vq)": vq}
+    vtap = np.clip(TIME / ramp, 0, 1) * 0.55
+    return TIME, {"v(vddh)": vddh, "v(vdd)": vdd, "v(vref)": vref, "i(vbias)": bias, "v(vq)": vq,
+                  "v(vtap)": vtap}
 
 
 def expected_settle(peak=1.25, final=1.10, ramp=1e-6, settle_from=1e-6):
@@ -58,6 +60,25 @@ def test_no_bias_peak_is_reported():
     signals_off = dict(signals, **{"v(vq)": 0.12 * np.clip(TIME / 1e-6, 0, 1)})
     result, _, _ = startup.figures({"one": (time, signals)}, (time, signals_off))
     assert result["vq_nobias_v"] == pytest.approx(0.12, abs=1e-6)
+
+
+def test_rail_at_the_wrong_code_fails():
+    # the tap says code 0 (0.46 V) while the rail settles at code 16's 1.10 V, and the reverse
+    time, signals = record()
+    signals["v(vtap)"] = np.clip(TIME / 1e-6, 0, 1) * 0.46
+    with pytest.raises(MeasureError):
+        startup.case_figures(time, signals)
+    time, signals = record(final=0.92)
+    with pytest.raises(MeasureError):
+        startup.case_figures(time, signals)
+
+
+def test_rail_within_half_a_percent_passes():
+    time, signals = record(final=1.10 * 1.004)
+    startup.case_figures(time, signals)
+    time, signals = record(final=1.10 * 0.994)
+    with pytest.raises(MeasureError):
+        startup.case_figures(time, signals)
 
 
 def test_rail_that_never_settles_fails():

@@ -1,0 +1,33 @@
+* fast shunt path on the quantizer rail
+
+.subckt rail_shunt VQ SENSE IBIAS VDDH VSS
+
+* copies of the bench current
+xnb1 vrc IBIAS VSS VSS sg13_hv_nmos w=5u l=2u ng=1 m=1 $ ota unit, 10 uA for the sense reference
+xnb2 vph IBIAS VSS VSS sg13_hv_nmos w=5u l=2u ng=1 m=1 $ ota unit, feeds the pmos diode
+xpd vph vph VDDH VDDH sg13_hv_pmos w=20u l=2u ng=1 m=1 $ ota pmos unit, 10 uA
+xps1 vgb vph VDDH VDDH sg13_hv_pmos w=20u l=2u ng=1 m=1 $ 10 uA into the shunt replica
+xps2 vcd vph VDDH VDDH sg13_hv_pmos w=20u l=2u ng=1 m=1 $ 10 uA into the sink diode
+
+* sense and cascode references, held above 40 kHz
+xmr vr vr SENSE SENSE sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ 1/50 of xma
+xrc vr vrc VSS rppd w=0.5u l=77u m=1 b=0 $ 40 kohm, cascode gate 0.4 V below the sense gate
+xrb vr vb VSS rppd w=0.5u l=1900u m=1 b=0 $ 1 Mohm with xcb
+xcb vb VSS cap_cmim w=50u l=50u m=1 $ 3.75 pF
+xrbc vrc vbc VSS rppd w=0.5u l=1900u m=1 b=0 $ 1 Mohm with xcbc
+xcbc vbc VSS cap_cmim w=30u l=30u m=1 $ 1.35 pF
+
+* common-gate sense amplifier, cascoded for gain
+xma y vb SENSE SENSE sg13_lv_pmos w=60u l=0.13u ng=6 m=1 $ 0.37 mA, gm 4.2 mS sets the loop gain
+xma2 x vbc y SENSE sg13_lv_pmos w=30u l=0.13u ng=3 m=1 $ half width, keeps the drain node light
+xmd vcd vcd VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1 $ sink diode
+xmc x vcd VSS VSS sg13_lv_nmos w=22u l=1u ng=2 m=1 $ takes 80% of the sense current, long for output resistance
+xrx x VSS VSS rppd w=1u l=28u m=1 b=0 $ 7 kohm load sets the gain, x near 0.5 V
+xcc x g cap_cmim w=35u l=35u m=1 $ 1.8 pF, ten times the shunt gate
+
+* shunt device and its bias
+xmsr vgb vgb VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 $ replica, 1/24 of xms
+xrg vgb g VSS rppd w=0.5u l=1900u m=1 b=0 $ 1 Mohm, dc path for the shunt gate
+xms VQ g VSS VSS sg13_lv_nmos w=60u l=0.13u ng=6 m=1 $ 0.62 mA standing at VMID, 8 mS
+
+.ends rail_shunt
