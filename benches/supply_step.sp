@@ -5,7 +5,7 @@ quatiq rail and output words through VDDH steps of 0.3 V in 10 ns, 500 MHz clock
 .param dvddh = 'vddh < 3.15 ? 0.3 : -0.3'
 
 * supplies and references through their source resistance
-vvddh vddh_s 0 pwl(0 {vddh} 20n {vddh} 30n {vddh + dvddh} 80n {vddh + dvddh} 90n {vddh})
+vvddh vddh_s 0 pwl(0 {vddh} 20n {vddh} 30n {vddh + dvddh} 70n {vddh + dvddh} 80n {vddh})
 rvddh vddh_s vddh 0.5
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 0.5
@@ -40,7 +40,7 @@ cd0 d0 0 10f
 save vddh xdut.vq d3 d2 d1 d0
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 140n 0 0.1n
+tran 0.1n 120n 0 0.1n
 wrdata supply_step.txt v(vddh) v(xdut.vq) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

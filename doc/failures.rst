@@ -88,3 +88,23 @@ Co-simulated search started at code 0
 -------------------------------------
 
 The d_cosim outputs start low, so the operating point of the search deck sits at code 0 and the reset then steps the rail to code 16. The first settle interval therefore covers a 16-code step, and SETTLE4 is sized for it.
+
+Shunt loop gain held down by output resistance
+----------------------------------------------
+
+The first shunt sensed VQ with a plain 60u/0.13u common-gate PMOS into a 5 kohm load. The output resistance of the sense device and its sink (about 3 kohm together) kept the local gain near 6, and the rail read 12 ohm from 1 to 10 MHz and 15 to 16 ohm near 70 MHz at tt. A PMOS cascode on the sense device and 1 um sinks now let the 7 kohm load set the gain, and the rail reads 6 to 7 ohm from 1 to 10 MHz.
+
+Sense node pulled into the sink's triode region
+-----------------------------------------------
+
+With 0.26 um sense devices or a sink sized close to the sense current, the sense node X fell to 0.1 to 0.2 V, the sink left saturation and the loop gain collapsed (rail 25 to 30 ohm). The short-channel mirrors run at unequal drain voltages, so their ratios differ from the drawn ones by 10 to 20%. The sink now takes about 80% of the sense current and the load resistor the rest, which places X near 0.5 V with room for that error.
+
+Main loop slowed by the shunt
+-----------------------------
+
+With the shunt holding VQ, the 8 pF compensation capacitor no longer acts as a Miller capacitor, and the main loop's unity gain fell from about 2 MHz to 0.22 MHz. The rail then read 8.6 ohm at 0.1 MHz and 13.5 ohm at 0.3 MHz. The capacitor is now 2 pF, which puts the main loop's unity gain at 0.34 to 0.44 MHz with 73 deg of margin at tt.
+
+Rail benches too slow with the whole top level
+----------------------------------------------
+
+With spice/quatiq.spice included, the idle latch slices and encoder made the ripple bench take 10 CPU minutes and the start-up bench 6 CPU minutes at tt, about 4.5 times the cost of each time point without them. The ripple and start-up decks now retype the regulator, shunt, trim divider, bank and the latch bank's VQ/2 divider with their wire loads, and tests/test_decks.py compares each of their parts with the top level and names the ones left out. The loop bench keeps the whole top level, because its probes sit in it.

@@ -13,6 +13,8 @@ SETTLED_SPAN = 15e-9
 STEP_START = {"overrange": 20e-9, "supply_step": 20e-9}
 CLOCK_PERIOD = 2e-9
 CLOCK_START = 0.5e-9
+# the first words come out before the latches and flip-flops hold valid data
+FIRST_WORD = 5e-9
 
 
 def load_record(folder, name, names):
@@ -40,6 +42,7 @@ def departure_mv(time, vq, start):
 def word_range(time, bits, vdd):
     """Lowest and highest output word, read just before each clock edge."""
     edges = np.arange(CLOCK_START + CLOCK_PERIOD, time[-1], CLOCK_PERIOD) - 0.1e-9
+    edges = edges[edges >= FIRST_WORD]
     if len(edges) < 10:
         raise MeasureError("too few clock edges in the record")
     codes = sample_codes(time, bits, 0.5 * vdd, edges)

@@ -4,9 +4,11 @@
 
 xmp VQ GATE VDDH VDDH sg13_hv_pmos w=400u l=0.5u ng=20 m=1 $ 1.3 mA at 1 V, gm for the second pole
 
-* compensation, returned to VQ so the second pole holds at light load
-xcc GATE comp cap_cmim w=36.5u l=36.5u m=1 $ 2 pF, unity gain near 1 MHz with the shunt holding VQ
-xrz comp VQ VSS rppd w=2u l=30u m=1 b=0 $ 4 kohm, zero near 20 MHz
+* Compensation returned to VDDH, so the pass gate follows a supply step and
+* the pass current holds. The shunt keeps the rail pole near 100 MHz at any
+* bank current, which the Miller connection to VQ did before.
+xcc GATE comp cap_cmim w=36.5u l=36.5u m=1 $ 2 pF, unity gain near 0.4 MHz with the shunt holding VQ
+xrz comp VDDH VSS rppd w=2u l=30u m=1 b=0 $ 4 kohm, zero near 20 MHz
 
 * feedback divider, VFB = VQ/2
 xrt1 VQ top1 VSS rppd w=2u l=50u m=1 b=0 $ equal units for the ratio

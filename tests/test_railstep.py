@@ -46,8 +46,9 @@ def test_record_cut_after_the_step_fails():
 
 def test_word_range():
     time = np.arange(0, 40e-9, 0.05e-9)
-    # word 8 until 20 ns, then 13
+    # word 0 before the first valid output, 8 until 20 ns, then 13
     word = np.where(time < 20e-9, 8, 13)
+    word[time < 3e-9] = 0
     bits = [1.2 * ((word >> shift) & 1) for shift in (3, 2, 1, 0)]
     assert railstep.word_range(time, bits, 1.2) == (8, 13)
 
