@@ -14,8 +14,10 @@ LOOPS = {
     "main": ("loop", "v(xdut.vfb_ota)", "i(v.xdut.vprobe)"),
     "local": ("local", "v(xdut.sense)", "i(v.xdut.vlocal)"),
 }
-# a negative-feedback loop has this much phase at most where its gain peaks
-SIGN_LIMIT_DEG = 45.0
+# Where its gain peaks, a negative-feedback loop is nearer 0 than 180 deg.
+# The local loop peaks between its hold corner and its second pole, so its
+# phase there can lie 60 deg from 0.
+SIGN_LIMIT_DEG = 90.0
 
 
 def read_injection(path, node, probe):
