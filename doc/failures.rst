@@ -108,3 +108,18 @@ Rail benches too slow with the whole top level
 ----------------------------------------------
 
 With spice/quatiq.spice included, the idle latch slices and encoder made the ripple bench take 10 CPU minutes and the start-up bench 6 CPU minutes at tt, about 4.5 times the cost of each time point without them. The ripple and start-up decks now retype the regulator, shunt, trim divider, bank and the latch bank's VQ/2 divider with their wire loads, and tests/test_decks.py compares each of their parts with the top level and names the ones left out. The loop bench keeps the whole top level, because its probes sit in it.
+
+Rail fell 70 mV on a VDDH step
+------------------------------
+
+With the compensation capacitor from the pass gate to VQ, the shunt held VQ and with it the gate, so a VDDH step of -0.3 V in 10 ns landed on the pass device's source-gate voltage. The pass current fell by more than the shunt's standing 0.62 mA, which a shunt cannot make up, and the supply-step bench read VQ 70 mV low at tt. The capacitor now returns to VDDH, so the gate follows the supply, and the same step moves VQ by 5.5 mV. The rail impedance changed by less than 5%, since the shunt, not the Miller connection, now holds the rail pole.
+
+Sense node collapsed at ss_cold
+-------------------------------
+
+The cascode left the sense device with 0.27 V across it while its replica diode had its whole source-gate voltage, about 0.64 V at ss_cold. The sense current then fell to 0.30 mA against a sink of 0.28 mA, the node X dropped to 0.15 V and the rail read 27.6 ohm near 27 MHz and 6.9 mV of ripple at ss_cold. A second replica device (xmr2) now gives the reference the sense device's drain voltage, and the sink and load are sized so that X stays between 0.37 and 0.67 V from ss_cold to ff_hot.
+
+Loop sign check rejected the local loop at ff_hot
+-------------------------------------------------
+
+The loop reading took a phase more than 45 deg from 0 at the gain peak as a wrong sign. At ff_hot the local loop peaks on its damped resonance with the rail capacitance, 58 deg late, and the bench gave no figure. The limit is now 90 deg, halfway to the wrong sign's 180 deg, and a test holds a resonant loop 69 deg late against the same loop with its sign turned.

@@ -105,6 +105,19 @@ def test_wrong_sign_fails():
         loop.margins(FREQUENCY, gain)
 
 
+def test_sign_read_where_the_gain_peaks():
+    # a loop whose gain peaks on a damped resonance is still negative feedback
+    # 69 deg late there
+    s = 2j * np.pi * FREQUENCY
+    w0 = 2 * np.pi * 1e6
+    band = 3 * (s / (2 * np.pi * 1e3)) / (1 + s / (2 * np.pi * 1e3)) / (1 + 0.6 * s / w0 + (s / w0) ** 2)
+    assert abs(np.degrees(np.angle(band[np.argmax(np.abs(band))]))) > 60
+    loop.margins(FREQUENCY, band)
+    # the same loop with its sign turned, 111 deg from 0 at the peak, fails
+    with pytest.raises(MeasureError):
+        loop.margins(FREQUENCY, -band)
+
+
 def test_least_margin_over_three_crossings():
     # a resonance lifts the gain back above one after the first crossing
     def gain_at(frequency):
