@@ -92,12 +92,12 @@ The d_cosim outputs start low, so the operating point of the search deck sits at
 Shunt loop gain held down by output resistance
 ----------------------------------------------
 
-The first shunt sensed VQ with a plain 60u/0.13u common-gate PMOS into a 5 kohm load. The output resistance of the sense device and its sink (about 3 kohm together) kept the local gain near 6, and the rail read 12 ohm from 1 to 10 MHz and 15 to 16 ohm near 70 MHz at tt. A PMOS cascode on the sense device and 1 um sinks now let the 7 kohm load set the gain, and the rail reads 6 to 7 ohm from 1 to 10 MHz.
+The first shunt sensed VQ with a plain 60u/0.13u common-gate PMOS into a 5 kohm load. The output resistance of the sense device and its sink (about 3 kohm together) kept the local gain near 6, and the rail read 12 ohm from 1 to 10 MHz and 15 to 16 ohm near 70 MHz at tt. A PMOS cascode on the sense device and 1 um sinks now let the load resistor set the gain, and the rail reads 8.6 to 9.5 ohm from 1 to 10 MHz at tt.
 
 Sense node pulled into the sink's triode region
 -----------------------------------------------
 
-With 0.26 um sense devices or a sink sized close to the sense current, the sense node X fell to 0.1 to 0.2 V, the sink left saturation and the loop gain collapsed (rail 25 to 30 ohm). The short-channel mirrors run at unequal drain voltages, so their ratios differ from the drawn ones by 10 to 20%. The sink now takes about 80% of the sense current and the load resistor the rest, which places X near 0.5 V with room for that error.
+With 0.26 um sense devices or a sink sized close to the sense current, the sense node X fell to 0.1 to 0.2 V, the sink left saturation and the loop gain collapsed (rail 25 to 30 ohm). The short-channel mirrors run at unequal drain voltages, so their ratios differ from the drawn ones by 10 to 20%. The sink was then sized to take about 80% of the sense current and the load resistor the rest, which placed X near 0.5 V at tt but not at ss_cold, as a later entry shows.
 
 Main loop slowed by the shunt
 -----------------------------
