@@ -72,7 +72,8 @@ iz 0 vq dc 0 ac 0
 
 * Rail impedance at the least and the largest bank current, then VQ with VIN
 * held at VMID as the reference, then each sine after 0.5 us for the rail to
-* take up its mean load, two periods at 30 points a period.
+* take up its mean load, two periods at 50 points a period. At 30 points a
+* period the solver stopped with a time step too small at sf_cold.
 .control
 save vin vq
 set wr_singlescale
@@ -94,7 +95,7 @@ foreach frequency 1e5 5e5 1e6 2.5e6 1e7 5e7 2.5e8
   alterparam fsig = $frequency
   reset
   let period = 1 / $frequency
-  let step = period / 30
+  let step = period / 50
   let stop = 0.5e-6 + 2 * period
   tran $&step $&stop 0 $&step
   wrdata ripple_{$frequency}.txt v(vin) v(vq)

@@ -123,3 +123,8 @@ Loop sign check rejected the local loop at ff_hot
 -------------------------------------------------
 
 The loop reading took a phase more than 45 deg from 0 at the gain peak as a wrong sign. At ff_hot the local loop peaks on its damped resonance with the rail capacitance, 58 deg late, and the bench gave no figure. The limit is now 90 deg, halfway to the wrong sign's 180 deg, and a test holds a resonant loop 69 deg late against the same loop with its sign turned.
+
+Ripple bench stopped at sf_cold with a coarser step
+---------------------------------------------------
+
+At 30 points a sine period instead of 50, the ripple bench read the same figures at tt, ss_cold, ff_hot and fs_cold (4.100 against 4.098 mV at tt) and took about 17% less time, but at sf_cold the solver stopped with a time step too small 1.78 us into a sine. The bench keeps 50 points a period.
