@@ -56,6 +56,43 @@ def crossing_or_none(*args):
         return None
 
 
+def node_peaks(vdd, nodes):
+    """Largest excursion of the internal nodes above VDD and below VSS, in V."""
+    nodes = np.asarray(nodes, dtype=float)
+    if nodes.ndim != 2 or nodes.shape[1] == 0 or nodes.shape[0] != len(vdd):
+        raise MeasureError("no internal node records")
+    # a node that never leaves the rails reads zero
+    above = max(0.0, float(np.max(nodes - np.asarray(vdd)[:, None])))
+    below = max(0.0, float(np.max(-nodes)))
+    return above, below
+
+
+def kick(time, clock, node):
+    """Largest departure of a latch input from its value just before each clock edge, in V."""
+    edges = rising_edges(time, clock)
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} clock edges, need 2")
+    period = float(np.median(np.diff(edges)))
+    worst = 0.0
+    for edge in edges:
+        before = np.interp(edge - 0.05 * period, time, node)
+        window = (time >= edge) & (time < edge + period)
+        if not np.any(window):
+            raise MeasureError("no samples after a clock edge")
+        worst = max(worst, float(np.max(np.abs(node[window] - before))))
+    return worst
+
+
+def rail_figures(name):
+    header, rows = load_record(name)
+    nodes = [n for n in header if n.endswith(".dip)") or n.endswith(".din)")]
+    if len(nodes) != 30:
+        raise MeasureError(f"{name}: {len(nodes)} internal nodes, not 30")
+    time, clock, vdd, t8 = record_columns(header, rows, ["time", "v(clk)", "v(vdd)", "v(t8)"])
+    above, below = node_peaks(vdd, np.column_stack(record_columns(header, rows, nodes)))
+    return above, below, kick(time, clock, t8)
+
+
 def main():
     header, rows = load_record("latch.txt")
     time, clock, vdd, q15, q14 = record_columns(header, rows, ["time", "v(clk)", "v(vdd)", "v(q15)", "v(q14)"])
@@ -63,6 +100,17 @@ def main():
     for name, value in times.items():
         print(f"{name}_ns = {value * 1e9:.4f}")
     print(f"resolve_ns = {max(times.values()) * 1e9:.4f}")
+
+    above, below, kicks = [], [], []
+    for rail in ("low", "high"):
+        high, low, moved = rail_figures(f"latch_nodes_{rail}.txt")
+        print(f"node_above_vdd_{rail}_v = {high:.4f}")
+        print(f"node_below_vss_{rail}_v = {low:.4f}")
+        print(f"kick_t8_{rail}_mv = {moved * 1e3:.1f}")
+        above.append(high)
+        below.append(low)
+    print(f"node_above_vdd_v = {max(above):.4f}")
+    print(f"node_below_vss_v = {max(below):.4f}")
 
 
 if __name__ == "__main__":

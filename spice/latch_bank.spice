@@ -2,8 +2,8 @@
 
 * input stage, precharged high while CLK is low
 xtail1 s1 CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ wide, so the pair keeps its overdrive
-xinp dip INP s1 VSS sg13_lv_nmos w=2u l=1u ng=1 m=1 $ 1 um for a low threshold, no longer because of kickback
-xinn din INN s1 VSS sg13_lv_nmos w=2u l=1u ng=1 m=1 $ 1 um for a low threshold, no longer because of kickback
+xinp dip INP s1 VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1 $ short, so its channel charge does not lift dip above VDD
+xinn din INN s1 VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1 $ short, so its channel charge does not lift din above VDD
 xpre1 dip CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xpre2 din CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 

@@ -64,13 +64,52 @@ def run_main(folder):
     return subprocess.run([sys.executable, "-m", "measure.latch"], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
+def node_record(folder, rail, peak, dip, kicked):
+    time = np.arange(0, 7e-9, STEP)
+    clock = np.where((time >= 1e-9) & (((time - 1e-9) % PERIOD) < PERIOD / 2), VDD, 0.0)
+    t8 = np.full_like(time, 0.6)
+    t8[(time > 3e-9) & (time < 3.1e-9)] -= kicked
+    nodes = np.full((len(time), 30), VDD)
+    nodes[(time > 1e-9) & (time < 1.02e-9), 7] = VDD + peak
+    nodes[(time > 3.5e-9) & (time < 3.6e-9), 20] = -dip
+    names = " ".join(f"v(xdut.xl{k}.dip) v(xdut.xl{k}.din)" for k in range(1, 16))
+    rows = np.column_stack([time, clock, np.full_like(time, VDD), t8, nodes])
+    np.savetxt(folder / f"latch_nodes_{rail}.txt", rows, header=f"time v(clk) v(vdd) v(t8) {names}", comments=" ")
+
+
+def test_node_peaks_and_kick_are_read():
+    vdd = np.full(4, VDD)
+    nodes = np.array([[VDD, 0.0], [VDD + 0.25, -0.05], [0.1, VDD], [VDD, 0.0]])
+    assert latch.node_peaks(vdd, nodes) == pytest.approx((0.25, 0.05))
+    assert latch.node_peaks(vdd, nodes[:, ::-1]) == pytest.approx((0.25, 0.05))
+    assert latch.node_peaks(vdd, np.full((4, 2), 0.5)) == (0.0, 0.0)
+    with pytest.raises(MeasureError):
+        latch.node_peaks(vdd, np.zeros((4, 0)))
+
+
 def test_written_record_gives_the_figure(tmp_path):
     time, clock, outputs = record(0.30e-9, 0.20e-9, 0.25e-9, 0.35e-9)
     rows = np.column_stack([time, clock, np.full_like(time, VDD), outputs["v(q15)"], outputs["v(q14)"]])
     np.savetxt(tmp_path / "latch.txt", rows, header="time v(clk) v(vdd) v(q15) v(q14)", comments=" ")
+    node_record(tmp_path, "low", 0.1, 0.02, 0.05)
+    node_record(tmp_path, "high", 0.4, 0.01, 0.2)
     result = run_main(str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert "resolve_ns = 0.35" in result.stdout
+    assert "node_above_vdd_v = 0.4000" in result.stdout
+    assert "node_below_vss_v = 0.0200" in result.stdout
+    assert "kick_t8_high_mv = 200.0" in result.stdout
+    assert "kick_t8_low_mv = 50.0" in result.stdout
+
+
+def test_missing_node_record_fails(tmp_path):
+    time, clock, outputs = record(0.30e-9, 0.20e-9, 0.25e-9, 0.35e-9)
+    rows = np.column_stack([time, clock, np.full_like(time, VDD), outputs["v(q15)"], outputs["v(q14)"]])
+    np.savetxt(tmp_path / "latch.txt", rows, header="time v(clk) v(vdd) v(q15) v(q14)", comments=" ")
+    node_record(tmp_path, "low", 0.1, 0.02, 0.05)
+    result = run_main(str(tmp_path))
+    assert result.returncode != 0
+    assert "node_above_vdd_v" not in result.stdout
 
 
 def test_garbled_record_fails():
