@@ -52,6 +52,26 @@ foreach vdc 0.23 0.35 0.49 0.63 0.75
   let cin = 1e15 * imag((v(src) - v(vin)) / (50 * v(vin))) / (2 * pi * 100e6)
   echo "cin_ff = $&cin"
 end
+
+* its variation over the nominal span, VMID +/- 160 mV in 20 mV steps
+set cin_high = 0
+set cin_low = 1e9
+foreach vdc 0.33 0.35 0.37 0.39 0.41 0.43 0.45 0.47 0.49 0.51 0.53 0.55 0.57 0.59 0.61 0.63 0.65
+  alter vsrc dc = $vdc
+  ac lin 1 100meg 100meg
+  let cin = 1e15 * imag((v(src) - v(vin)) / (50 * v(vin))) / (2 * pi * 100e6)
+  echo "cin_ff = $&cin"
+  if cin > $cin_high
+    set cin_high = "$&cin"
+  end
+  if cin < $cin_low
+    set cin_low = "$&cin"
+  end
+end
+let cin_variation = $cin_high - $cin_low
+echo "cin_span_high_ff = $cin_high"
+echo "cin_span_low_ff = $cin_low"
+echo "cin_variation_ff = $&cin_variation"
 .endc
 
 .end

@@ -50,10 +50,10 @@ cd1 d1 0 10f
 cd0 d0 0 10f
 
 .control
-save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0)
-tran 10p 87n
+save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.vq)
+tran 100p 87n
 set wr_singlescale
 set wr_vecnames
-wrdata jump.txt v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0)
+wrdata jump.txt v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.vq)
 .endc
 .end

@@ -1,4 +1,4 @@
-latch bank decision time, node peaks and kickback on the lowest and highest rail
+latch bank decision time, node peaks and kickback on the lowest and highest trimmed rail
 .include ../spice/tiq_bank.spice
 .include ../spice/latch_bank.spice
 
@@ -65,14 +65,15 @@ meas tran tap_min_v min v(xdut.tap) from=2.9n to=6.9n
 wrdata latch.txt v(clk) v(vdd) v(q15) v(q14)
 wrdata latch_nodes_low.txt v(clk) v(vdd) v(t8) v(xdut.xl1.dip) v(xdut.xl1.din) v(xdut.xl2.dip) v(xdut.xl2.din) v(xdut.xl3.dip) v(xdut.xl3.din) v(xdut.xl4.dip) v(xdut.xl4.din) v(xdut.xl5.dip) v(xdut.xl5.din) v(xdut.xl6.dip) v(xdut.xl6.din) v(xdut.xl7.dip) v(xdut.xl7.din) v(xdut.xl8.dip) v(xdut.xl8.din) v(xdut.xl9.dip) v(xdut.xl9.din) v(xdut.xl10.dip) v(xdut.xl10.din) v(xdut.xl11.dip) v(xdut.xl11.din) v(xdut.xl12.dip) v(xdut.xl12.din) v(xdut.xl13.dip) v(xdut.xl13.din) v(xdut.xl14.dip) v(xdut.xl14.din) v(xdut.xl15.dip) v(xdut.xl15.din)
 
-* highest rail: peaks and kick
+* highest rail: decision time, peaks, kick
 alterparam vqset=1.27
 reset
 dc vvin 0.25 0.75 2m
 meas dc trip8_high_v when v(t8)=v(xdut.tap) rise=1
 let vin_high = trip8_high_v + 2m
 alter vvin dc = $&vin_high
-tran 5p 4.9n
+tran 5p 6.9n
+wrdata latch_high.txt v(clk) v(vdd) v(q15) v(q14)
 wrdata latch_nodes_high.txt v(clk) v(vdd) v(t8) v(xdut.xl1.dip) v(xdut.xl1.din) v(xdut.xl2.dip) v(xdut.xl2.din) v(xdut.xl3.dip) v(xdut.xl3.din) v(xdut.xl4.dip) v(xdut.xl4.din) v(xdut.xl5.dip) v(xdut.xl5.din) v(xdut.xl6.dip) v(xdut.xl6.din) v(xdut.xl7.dip) v(xdut.xl7.din) v(xdut.xl8.dip) v(xdut.xl8.din) v(xdut.xl9.dip) v(xdut.xl9.din) v(xdut.xl10.dip) v(xdut.xl10.din) v(xdut.xl11.dip) v(xdut.xl11.din) v(xdut.xl12.dip) v(xdut.xl12.din) v(xdut.xl13.dip) v(xdut.xl13.din) v(xdut.xl14.dip) v(xdut.xl14.din) v(xdut.xl15.dip) v(xdut.xl15.din)
 .endc
 .end

@@ -1,4 +1,4 @@
-quatiq power with a -1 dBFS sine near Nyquist, 256 samples
+quatiq power, codes and ENOB with a -1 dBFS sine near Nyquist at the corner's own full scale, 256 samples
 .include ../spice/quatiq.spice
 
 vvddh vddh_s 0 {vddh}
@@ -20,9 +20,8 @@ rtrim0 trim0 0 1k
 vclk clk_s 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 rclk clk_s clk 50
 
-* 127 cycles in 256 samples (248.05 MHz), 142.6 mV amplitude: -1 dB of 16 LSB of 20 mV
-.param vmid=0.49
-vvin vin_s 0 sin({vmid} 0.1426 248.046875meg 10n)
+* 127 cycles in 256 samples (248.05 MHz); offset and amplitude are set from the span below
+vvin vin_s 0 dc 0.49 sin(0.49 0.1426 248.046875meg 10n)
 rvin vin_s vin 50
 
 xdut vin clk trim4 trim3 trim2 trim1 trim0 d3 d2 d1 d0 vref ibias vddh vdd 0 quatiq
@@ -32,8 +31,23 @@ cd1 d1 0 10f
 cd0 d0 0 10f
 
 .control
+
+* own span, clock stopped: T1 and T15 where the quantizer outputs cross the latch tap
+save v(xdut.t1) v(xdut.t15) v(xdut.xlatch.tap)
+dc vvin 0.15 0.85 1m
+meas dc span_t1_v when v(xdut.t1)=v(xdut.xlatch.tap) rise=1
+meas dc span_t15_v when v(xdut.t15)=v(xdut.xlatch.tap) rise=1
+
+* -1 dBFS of a full scale of 16/14 (T15 - T1), centred on the span
+let sine_offset_v = (span_t1_v + span_t15_v) / 2
+let sine_amplitude_v = 0.891251 * (16 / 14) * (span_t15_v - span_t1_v) / 2
+echo "sine_offset_v = $&sine_offset_v"
+echo "sine_amplitude_v = $&sine_amplitude_v"
+alter @vvin[sin] = [ $&sine_offset_v $&sine_amplitude_v 248.046875meg 10n ]
+alter vvin dc = $&sine_offset_v
+
 save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) vvddh#branch vvdd#branch vvref#branch vclk#branch v(vddh_s) v(vdd_s) v(vref_s) v(clk_s)
-tran 20p 528n
+tran 100p 528n
 * supply pins only; the bench's clock driver is printed apart
 let supplies = -(v(vddh_s)*vvddh#branch + v(vdd_s)*vvdd#branch + v(vref_s)*vvref#branch)
 let clock = -v(clk_s)*vclk#branch

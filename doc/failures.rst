@@ -88,3 +88,23 @@ Co-simulated search started at code 0
 -------------------------------------
 
 The d_cosim outputs start low, so the operating point of the search deck sits at code 0 and the reset then steps the rail to code 16. The first settle interval therefore covers a 16-code step, and SETTLE4 is sized for it.
+
+Encoder decoded a late level as a wrong word
+--------------------------------------------
+
+The first encoder took the top of the thermometer code from the pattern 1 1 0 in three neighbouring latches. That removes a lone 1 above the top, but a 0 just below the top left two or no hot lines, and their ROM bits were ORed together: 41 of the 240 single-bubble patterns decoded more than 1 LSB off, the worst 15 for a true 9. Each latch output is now replaced by the majority of itself and its two neighbours before the top is found, so a single bubble either vanishes or moves the top by one level. The gate-level test reads the encoder netlist and checks every clean code and every single bubble.
+
+Latch nodes lifted above VDD by the input pair
+----------------------------------------------
+
+With the rail at its highest trim (1.27 V), the 2u/1u input pair lifted dip and din to 1.70 and 1.86 V on 1.32 V at ff_hot. When the tail turns on, the pair's channel forms from nearly off, and part of its charge is drawn out of the drains, which the small precharge devices cannot hold. The overshoot follows the gate length much more than the width, so the pair is now 1u/0.5u, which keeps its low threshold at the cold tap. The nodes now stay within 0.18 V of VDD and 0.09 V of VSS at every corner on both ends of the trim range.
+
+Latch decided wrongly on the highest rail
+-----------------------------------------
+
+After the input pair was shortened, dip and din were both discharged before the inverted clock had opened the regenerative stage, whenever the input sat near VQ on a high rail. The stage then started from two equal outputs, and with the input at 1.27 V against the 0.635 V tap both latches of the latch bench read 0. In the jump bench at tt the latches stuck at 0 after 27 ns, once VQ had risen to 1.15 V. Widening the regenerative-stage devices on dip and din to 1u cured it at tt but slowed the low-rail decision to 0.50 ns at ss_cold. The input stage's tail is now 1u instead of 4u wide, so the tail current limits how fast dip and din fall, and the input pair keeps them apart until the regenerative stage has opened. The decision takes at most 0.43 ns (ss_cold), and the latch bench now reads it on the highest rail as well as the lowest.
+
+Level 8 slowest of the bank
+---------------------------
+
+The per-level delay bench read level 8 at 765 ps against 440 to 460 ps for its neighbours at tt, for a full-scale ramp at the slope of a -1 dBFS sine at 248 MHz. Its long channels, kept for the 0.5 V conduction window, give it a third of its neighbours' gm, while its output node is loaded mostly by the Miller capacitance of its feed-forward inverter (the TIQ output pole rose from 28 to 158 MHz with the inverter removed). Wider devices at the same lengths did not help (706 ps at twice the width), since gm and the device capacitance grow together, and any shorter pair of lengths that keeps the window leaves level 8 near 700 ps. Level 8 now has a feed-forward inverter of 0.25 um channels and a copy of it with input tied to output, which holds q8 near the inverter's trip and lowers the gain that multiplies its Miller capacitance, at 10 uA more current. Level 8 reads 582 ps at tt and the spread fell from 96 to 70 ps rms, still far from the 12 ps budget. The slow rising delays of levels 13 to 15 (580 to 720 ps) are the other half of the spread, because their PMOS works at about 80 mV of overdrive at their trips.

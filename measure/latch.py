@@ -93,13 +93,21 @@ def rail_figures(name):
     return above, below, kick(time, clock, t8)
 
 
-def main():
-    header, rows = load_record("latch.txt")
+def rail_decisions(name):
+    header, rows = load_record(name)
     time, clock, vdd, q15, q14 = record_columns(header, rows, ["time", "v(clk)", "v(vdd)", "v(q15)", "v(q14)"])
-    times = decision_times(time, clock, {"v(q15)": q15, "v(q14)": q14}, float(np.median(vdd)))
-    for name, value in times.items():
-        print(f"{name}_ns = {value * 1e9:.4f}")
-    print(f"resolve_ns = {max(times.values()) * 1e9:.4f}")
+    return decision_times(time, clock, {"v(q15)": q15, "v(q14)": q14}, float(np.median(vdd)))
+
+
+def main():
+    # the lowest rail gives the least overdrive, the highest the shortest head start between dip and din
+    worst = 0.0
+    for rail, name in (("low", "latch.txt"), ("high", "latch_high.txt")):
+        times = rail_decisions(name)
+        for edge, value in times.items():
+            print(f"{edge}_{rail}_ns = {value * 1e9:.4f}")
+        worst = max(worst, max(times.values()))
+    print(f"resolve_ns = {worst * 1e9:.4f}")
 
     above, below, kicks = [], [], []
     for rail in ("low", "high"):

@@ -1,4 +1,4 @@
-"""Transistor codes of the power bench's near-Nyquist sine (for information)."""
+"""Codes and ENOB of the power bench's near-Nyquist sine, on the schematic."""
 
 import sys
 
@@ -31,5 +31,5 @@ if __name__ == "__main__":
     try:
         main()
     except MeasureError as error:
-        # the sine's codes are for information; the power figure stands without them
-        print(f"power: sine codes not measured: {error}", file=sys.stderr)
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,7 +1,7 @@
 .subckt latch_slice INP INN CLK CLKN Q VDD VSS
 
 * input stage, precharged high while CLK is low
-xtail1 s1 CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ wide, so the pair keeps its overdrive
+xtail1 s1 CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ narrow, so dip and din fall apart slowly enough for the regenerative stage
 xinp dip INP s1 VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1 $ short, so its channel charge does not lift dip above VDD
 xinn din INN s1 VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1 $ short, so its channel charge does not lift din above VDD
 xpre1 dip CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1

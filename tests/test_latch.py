@@ -91,11 +91,15 @@ def test_written_record_gives_the_figure(tmp_path):
     time, clock, outputs = record(0.30e-9, 0.20e-9, 0.25e-9, 0.35e-9)
     rows = np.column_stack([time, clock, np.full_like(time, VDD), outputs["v(q15)"], outputs["v(q14)"]])
     np.savetxt(tmp_path / "latch.txt", rows, header="time v(clk) v(vdd) v(q15) v(q14)", comments=" ")
+    time, clock, outputs = record(0.20e-9, 0.20e-9, 0.40e-9, 0.20e-9)
+    rows = np.column_stack([time, clock, np.full_like(time, VDD), outputs["v(q15)"], outputs["v(q14)"]])
+    np.savetxt(tmp_path / "latch_high.txt", rows, header="time v(clk) v(vdd) v(q15) v(q14)", comments=" ")
     node_record(tmp_path, "low", 0.1, 0.02, 0.05)
     node_record(tmp_path, "high", 0.4, 0.01, 0.2)
     result = run_main(str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert "resolve_ns = 0.35" in result.stdout
+    assert "resolve_ns = 0.40" in result.stdout
+    assert "q15_fall_high_ns = 0.40" in result.stdout
     assert "node_above_vdd_v = 0.4000" in result.stdout
     assert "node_below_vss_v = 0.0200" in result.stdout
     assert "kick_t8_high_mv = 200.0" in result.stdout
@@ -106,10 +110,25 @@ def test_missing_node_record_fails(tmp_path):
     time, clock, outputs = record(0.30e-9, 0.20e-9, 0.25e-9, 0.35e-9)
     rows = np.column_stack([time, clock, np.full_like(time, VDD), outputs["v(q15)"], outputs["v(q14)"]])
     np.savetxt(tmp_path / "latch.txt", rows, header="time v(clk) v(vdd) v(q15) v(q14)", comments=" ")
+    np.savetxt(tmp_path / "latch_high.txt", rows, header="time v(clk) v(vdd) v(q15) v(q14)", comments=" ")
     node_record(tmp_path, "low", 0.1, 0.02, 0.05)
     result = run_main(str(tmp_path))
     assert result.returncode != 0
     assert "node_above_vdd_v" not in result.stdout
+
+
+def test_wrong_decision_on_the_high_rail_fails(tmp_path):
+    time, clock, outputs = record(0.30e-9, 0.20e-9, 0.25e-9, 0.35e-9)
+    rows = np.column_stack([time, clock, np.full_like(time, VDD), outputs["v(q15)"], outputs["v(q14)"]])
+    np.savetxt(tmp_path / "latch.txt", rows, header="time v(clk) v(vdd) v(q15) v(q14)", comments=" ")
+    # q15 never rises on the high rail
+    rows[:, 3] = 0.0
+    np.savetxt(tmp_path / "latch_high.txt", rows, header="time v(clk) v(vdd) v(q15) v(q14)", comments=" ")
+    node_record(tmp_path, "low", 0.1, 0.02, 0.05)
+    node_record(tmp_path, "high", 0.1, 0.02, 0.05)
+    result = run_main(str(tmp_path))
+    assert result.returncode != 0
+    assert "resolve_ns" not in result.stdout
 
 
 def test_garbled_record_fails():
