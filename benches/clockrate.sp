@@ -43,21 +43,25 @@ dc vvin 0.3 0.7 1m
 meas dc trip8_static_v when v(xdut.t8)=v(xdut.xlatch.tap) rise=1
 let ramp_low = trip8_static_v - 6m
 let ramp_high = trip8_static_v + 6m
-alter vvin dc = $&ramp_low
 let clock_high = v(vdd_s)[0]
+* kept as variables, since the vectors of the dc plot are out of reach after a tran
+set ramp_low = "$&ramp_low"
+set ramp_high = "$&ramp_high"
+set clock_high = "$&clock_high"
+alter vvin dc = $ramp_low
 
 save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.vq) v(xdut.xlatch.tap)
 
-* 25 MHz, 24 samples of the ramp
-alter @vvin[pwl] = [ 0 $&ramp_low 80n $&ramp_low 1040n $&ramp_high ]
-tran 1n 1100n
+* 25 MHz, 24 samples of the ramp; a 1 ns step stopped with a time step too small
+alter @vvin[pwl] = [ 0 $ramp_low 80n $ramp_low 1040n $ramp_high ]
+tran 0.5n 1100n
 meas tran vq_slow_v avg v(xdut.vq) from=80n to=1040n
 meas tran tap_slow_v avg v(xdut.xlatch.tap) from=80n to=1040n
 wrdata clockrate_slow.txt v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0)
 
 * 500 MHz, the same 24 samples
-alter @vclk[pulse] = [ 0 $&clock_high 1n 50p 50p 0.95n 2n ]
-alter @vvin[pwl] = [ 0 $&ramp_low 20n $&ramp_low 68n $&ramp_high ]
+alter @vclk[pulse] = [ 0 $clock_high 1n 50p 50p 0.95n 2n ]
+alter @vvin[pwl] = [ 0 $ramp_low 20n $ramp_low 68n $ramp_high ]
 tran 100p 74n
 meas tran vq_fast_v avg v(xdut.vq) from=20n to=68n
 meas tran tap_fast_v avg v(xdut.xlatch.tap) from=20n to=68n

@@ -50,10 +50,11 @@ cd1 d1 0 10f
 cd0 d0 0 10f
 
 .control
-save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.vq)
+save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.vq) v(xdut.xenc.w3) v(xdut.xenc.w2) v(xdut.xenc.w1) v(xdut.xenc.w0)
 tran 100p 87n
 set wr_singlescale
 set wr_vecnames
 wrdata jump.txt v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.vq)
+wrdata jump_logic.txt v(clk) v(vdd) v(xdut.xenc.w3) v(xdut.xenc.w2) v(xdut.xenc.w1) v(xdut.xenc.w0)
 .endc
 .end

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from measure.codes import MeasureError
-from measure.sampling import BITS, converter_samples, load_record, record_columns
+from measure.sampling import BITS, converter_samples, load_record, record_columns, rising_edges
 
 VMID = 0.490
 # beyond the widest span of any corner, so the word is 0 or 15 whatever the corner
@@ -66,6 +66,29 @@ def figures(vin, codes):
     }
 
 
+FLOP_INPUTS = ["v(xdut.xenc.w3)", "v(xdut.xenc.w2)", "v(xdut.xenc.w1)", "v(xdut.xenc.w0)"]
+
+
+def settle_time(time, clock, inputs, supply):
+    """Latest crossing of half the supply by any flip-flop input after each sampling edge.
+
+    Each edge's window ends at the next edge, where the word is registered; an input
+    still moving there counts as a full period.
+    """
+    edges = rising_edges(time, clock)
+    if len(edges) < 3:
+        raise MeasureError("too few clock edges")
+    worst = 0.0
+    for start, stop in zip(edges[:-1], edges[1:]):
+        window = (time > start) & (time <= stop)
+        for signal in inputs:
+            above = signal[window] > 0.5 * supply
+            moves = np.flatnonzero(above[1:] != above[:-1])
+            if moves.size:
+                worst = max(worst, time[window][moves[-1] + 1] - start)
+    return worst
+
+
 def main():
     header, rows = load_record("jump.txt")
     time, vin, clock, vdd = record_columns(header, rows, ["time", "v(vin)", "v(clk)", "v(vdd)"])
@@ -78,6 +101,11 @@ def main():
         print(f"sample {n + LEAD_SAMPLES}: {vin_at[n]:.3f} V read {codes[n]}, expected {expected[n]}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value}")
+
+    header, rows = load_record("jump_logic.txt")
+    time, clock, vdd = record_columns(header, rows, ["time", "v(clk)", "v(vdd)"])
+    inputs = record_columns(header, rows, FLOP_INPUTS)
+    print(f"logic_settle_ns = {settle_time(time, clock, inputs, float(np.median(vdd))) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -27,8 +27,7 @@ FEED_NMOS = (0.5, 0.4)
 FEED_PMOS = (1.5, 0.4)
 
 # level 8 has the least gm of the bank, and the feed-forward inverter's Miller capacitance
-# dominates its output node; a shorter inverter, and a copy of it with input tied to output
-# that pulls q8 towards the inverter's own trip, make it faster without moving its trip
+# dominates its output node, so its inverter is shorter and has less gain
 FAST_LEVELS = {8: ((0.5, 0.25), (1.5, 0.25))}
 
 VMID = 0.490
@@ -60,10 +59,6 @@ def netlist(quantizers=QUANTIZERS, feed_nmos=FEED_NMOS, feed_pmos=FEED_PMOS, fas
                 f" $ short, less gain and Miller capacitance on q{k}",
                 f"xfp{k} T{k} q{k} VQ VQ sg13_lv_pmos w={fwp}u l={flp}u ng=1 m=1"
                 f" $ balanced against the nmos",
-                f"xdn{k} q{k} q{k} VSS VSS sg13_lv_nmos w={fwn}u l={fln}u ng=1 m=1"
-                f" $ copy of the inverter, so it sits at the inverter's trip",
-                f"xdp{k} q{k} q{k} VQ VQ sg13_lv_pmos w={fwp}u l={flp}u ng=1 m=1"
-                f" $ copy of the inverter, so it sits at the inverter's trip",
             ]
         else:
             lines += [

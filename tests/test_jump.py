@@ -97,15 +97,55 @@ def run_main(folder):
     return subprocess.run([sys.executable, "-m", "measure.jump"], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
+def logic_record(settle, late_edge=None, late=0.0):
+    """Flip-flop inputs that move a given time after every clock edge, one edge later still."""
+    period_count = 8
+    time = np.arange(0, 1e-9 + PERIOD * period_count, 5e-12)
+    clock = np.where((time >= 1e-9) & (((time - 1e-9) % PERIOD) < PERIOD / 2), VDD, 0.0)
+    inputs = np.zeros((len(time), 4))
+    for n in range(period_count):
+        edge = 1e-9 + PERIOD * n
+        delay = late if n == late_edge else settle
+        inputs[:, n % 4] = np.where(time >= edge + delay, VDD * ((n // 4 + 1) % 2), inputs[:, n % 4])
+    return time, clock, [inputs[:, k] for k in range(4)]
+
+
+def test_settle_time_is_the_latest_move():
+    time, clock, inputs = logic_record(0.6e-9)
+    assert jump.settle_time(time, clock, inputs, VDD) == pytest.approx(0.6e-9, abs=10e-12)
+    time, clock, inputs = logic_record(0.6e-9, late_edge=2, late=1.7e-9)
+    assert jump.settle_time(time, clock, inputs, VDD) == pytest.approx(1.7e-9, abs=10e-12)
+    time, clock, inputs = logic_record(1.7e-9, late_edge=2, late=0.6e-9)
+    assert jump.settle_time(time, clock, inputs, VDD) == pytest.approx(1.7e-9, abs=10e-12)
+
+
+def write_logic(folder, settle):
+    time, clock, inputs = logic_record(settle)
+    rows = np.column_stack([time, clock, np.full_like(time, VDD)] + inputs)
+    names = " ".join(jump.FLOP_INPUTS)
+    np.savetxt(folder / "jump_logic.txt", rows, comments=" ", header=f"time v(clk) v(vdd) {names}")
+
+
 def test_written_record_gives_the_count(tmp_path):
     vin = np.concatenate([[VMID, VMID], stimulus()])
     codes = quantize(vin)
     codes[10] = 3
     np.savetxt(tmp_path / "jump.txt", record(codes, vin), comments=" ",
                header="time v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0)")
+    write_logic(tmp_path, 0.8e-9)
     result = run_main(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "wrong_words = 1\n" in result.stdout
+    assert "logic_settle_ns = 0.80" in result.stdout
+
+
+def test_missing_logic_record_fails(tmp_path):
+    vin = np.concatenate([[VMID, VMID], stimulus()])
+    np.savetxt(tmp_path / "jump.txt", record(quantize(vin), vin), comments=" ",
+               header="time v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0)")
+    result = run_main(tmp_path)
+    assert result.returncode != 0
+    assert "logic_settle_ns" not in result.stdout
 
 
 def test_garbled_record_fails():
