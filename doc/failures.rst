@@ -107,9 +107,14 @@ After the input pair was shortened, dip and din were both discharged before the 
 Level 8 slowest of the bank
 ---------------------------
 
-The per-level delay bench read level 8 at 765 ps against 440 to 460 ps for its neighbours at tt, for a full-scale ramp at the slope of a -1 dBFS sine at 248 MHz. Its long channels, kept for the 0.5 V conduction window, give it a third of its neighbours' gm, while its output node is loaded mostly by the Miller capacitance of its feed-forward inverter (the TIQ output pole rose from 28 to 158 MHz with the inverter removed). Wider devices at the same lengths did not help (706 ps at twice the width), since gm and the device capacitance grow together, and any shorter pair of lengths that keeps the window leaves level 8 near 700 ps. Level 8 now has a feed-forward inverter of 0.25 um channels and a copy of it with input tied to output, which holds q8 near the inverter's trip and lowers the gain that multiplies its Miller capacitance, at 10 uA more current. Level 8 reads 582 ps at tt and the spread fell from 96 to 70 ps rms, still far from the 12 ps budget. The slow rising delays of levels 13 to 15 (580 to 720 ps) are the other half of the spread, because their PMOS works at about 80 mV of overdrive at their trips.
+The per-level delay bench read level 8 at 765 ps against 440 to 460 ps for its neighbours at tt, for a full-scale ramp at the slope of a -1 dBFS sine at 248 MHz. Its long channels, kept for the 0.5 V conduction window, give it a third of its neighbours' gm, while its output node is loaded mostly by the Miller capacitance of its feed-forward inverter (the TIQ output pole rose from 28 to 158 MHz with the inverter removed). Wider devices at the same lengths did not help (706 ps at twice the width), since gm and the device capacitance grow together. Shorter lengths lower the window: NMOS and PMOS lengths of 1.0 and 1.0 um gave 0.492 V, 0.8 and 1.5 um gave 0.487 V, and 1.4 and 0.6 um kept 0.507 V for a small gain in speed. A copy of a short inverter with its input tied to its output, placed on q8, brought level 8 to 582 ps, but it lowered the quantizer's gain to about 2, so the mismatch of the two small inverters reached the input: the trip sigma of level 8 rose from 0.92 to 2.69 mV at tt, and the cold mismatch DNL reached 0.53 LSB at ss_cold. The copy was removed. Level 8 keeps a feed-forward inverter of 0.25 um channels, whose lower gain puts less Miller capacitance on q8, and reads 684 to 703 ps at tt with a spread of 84 ps rms (96 ps before), still far from the 12 ps budget. The slow rising delays of levels 13 to 15 (580 to 720 ps) are the other half of the spread, because their PMOS works at about 80 mV of overdrive at their trips.
 
 Transition 8 read 10 mV apart by the search and the ramp
 --------------------------------------------------------
 
 The trim bench's search decides at a 25 MHz clock, and its 500 MS/s ramp then read T8 about 10 mV higher at tt, which put trim_error at 0.512 LSB. The latch's kickback was the first suspect. The clock-rate bench holds the trim code at 16, finds the static trip of level 8 with the clock stopped, and reads T8 on the same ramp of 0.5 mV a sample at a 25 MHz and at a 500 MHz clock. Run on the first cut's own quantizer, latch and encoder netlists at tt, it read 0.49002 and 0.49114 V, 1.1 mV or 0.056 LSB apart. VQ moved by less than 0.2 mV between the two clocks, and the latch tap fell by 3.2 mV at 500 MHz, which the quantizer's gain of about 100 divides to a few tens of microvolts at the input. The levels therefore do not depend on the clock rate by more than 0.06 LSB, and the 10 mV lies between the search's reading and the ramp's reading in the trim bench, which this bench does not contain. The present latch draws a quarter of the first cut's gate charge, and its tap falls by 1.0 mV at 500 MHz.
+
+Clock-rate bench stopped at a 1 ns step
+---------------------------------------
+
+The 25 MHz run of the clock-rate bench stopped with a time step too small at node vddh after 241 ns when it was given a 1 ns step, on the first cut's netlists at tt. It now runs with a 0.5 ns step, as the trim bench's search does.
