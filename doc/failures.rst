@@ -112,7 +112,7 @@ The per-level delay bench read level 8 at 765 ps against 440 to 460 ps for its n
 Transition 8 read 10 mV apart by the search and the ramp
 --------------------------------------------------------
 
-The trim bench's search decides at a 25 MHz clock, and its 500 MS/s ramp then read T8 about 10 mV higher at tt, which put trim_error at 0.512 LSB. The latch's kickback was the first suspect. The clock-rate bench holds the trim code at 16, finds the static trip of level 8 with the clock stopped, and reads T8 on the same ramp of 0.5 mV a sample at a 25 MHz and at a 500 MHz clock. Run on the first cut's own quantizer, latch and encoder netlists at tt, it read 0.49002 and 0.49114 V, 1.1 mV or 0.056 LSB apart. VQ moved by less than 0.2 mV between the two clocks, and the latch tap fell by 3.2 mV at 500 MHz, which the quantizer's gain of about 100 divides to a few tens of microvolts at the input. The levels therefore do not depend on the clock rate by more than 0.06 LSB, and the 10 mV lies between the search's reading and the ramp's reading in the trim bench, which this bench does not contain. The present latch draws a quarter of the first cut's gate charge, and its tap falls by 1.0 mV at 500 MHz.
+The trim bench's search decides at a 25 MHz clock, and its 500 MS/s ramp then read T8 about 10 mV higher at tt, which put trim_error at 0.512 LSB. The latch's kickback was the first suspect. The clock-rate bench holds the trim code at 16, finds the static trip of level 8 with the clock stopped, and reads T8 on the same ramp of 0.5 mV a sample at a 25 MHz and at a 500 MHz clock. Run on the first cut's own quantizer, latch and encoder netlists at tt, it read 0.49002 and 0.49114 V, 1.1 mV or 0.056 LSB apart. VQ moved by less than 0.2 mV between the two clocks, and the latch tap fell by 3.2 mV at 500 MHz, which the quantizer's gain of about 100 divides to a few tens of microvolts at the input. The levels therefore do not depend on the clock rate by more than 0.06 LSB, and the 10 mV lies between the search's reading and the ramp's reading in the trim bench, which this bench does not contain. The present latch draws a quarter of the first cut's gate charge, its tap falls by 1.0 to 1.1 mV at 500 MHz, and T8 moves by 0.035 LSB at tt and ff_hot and 0.061 LSB at ss_cold, sf_cold and fs_cold. Each transition is read to within a quarter of the 0.5 mV sample step, so the shift is known to about 0.025 LSB.
 
 Clock-rate bench stopped at a 1 ns step
 ---------------------------------------
