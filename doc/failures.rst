@@ -128,3 +128,32 @@ Ripple bench stopped at sf_cold with a coarser step
 ---------------------------------------------------
 
 At 30 points a sine period instead of 50, the ripple bench read the same figures at tt, ss_cold, ff_hot and fs_cold (4.100 against 4.098 mV at tt) and took about 17% less time, but at sf_cold the solver stopped with a time step too small 1.78 us into a sine. The bench keeps 50 points a period.
+Encoder decoded a late level as a wrong word
+--------------------------------------------
+
+The first encoder took the top of the thermometer code from the pattern 1 1 0 in three neighbouring latches. That removes a lone 1 above the top, but a 0 just below the top left two or no hot lines, and their ROM bits were ORed together: 41 of the 240 single-bubble patterns decoded more than 1 LSB off, the worst 15 for a true 9. Each latch output is now replaced by the majority of itself and its two neighbours before the top is found, so a single bubble either vanishes or moves the top by one level. The gate-level test reads the encoder netlist and checks every clean code and every single bubble.
+
+Latch nodes lifted above VDD by the input pair
+----------------------------------------------
+
+With the rail at its highest trim (1.27 V), the 2u/1u input pair lifted dip and din to 1.70 and 1.86 V on 1.32 V at ff_hot. When the tail turns on, the pair's channel forms from nearly off, and part of its charge is drawn out of the drains, which the small precharge devices cannot hold. The overshoot follows the gate length much more than the width, so the pair is now 1u/0.5u, which keeps its low threshold at the cold tap. The nodes now stay within 0.18 V of VDD and 0.09 V of VSS at every corner on both ends of the trim range.
+
+Latch decided wrongly on the highest rail
+-----------------------------------------
+
+After the input pair was shortened, dip and din were both discharged before the inverted clock had opened the regenerative stage, whenever the input sat near VQ on a high rail. The stage then started from two equal outputs, and with the input at 1.27 V against the 0.635 V tap both latches of the latch bench read 0. In the jump bench at tt the latches stuck at 0 after 27 ns, once VQ had risen to 1.15 V. Widening the regenerative-stage devices on dip and din to 1u cured it at tt but slowed the low-rail decision to 0.50 ns at ss_cold. The input stage's tail is now 1u instead of 4u wide, so the tail current limits how fast dip and din fall, and the input pair keeps them apart until the regenerative stage has opened. The decision takes at most 0.43 ns (ss_cold), and the latch bench now reads it on the highest rail as well as the lowest.
+
+Level 8 slowest of the bank
+---------------------------
+
+The per-level delay bench read level 8 at 765 ps against 440 to 460 ps for its neighbours at tt, for a full-scale ramp at the slope of a -1 dBFS sine at 248 MHz. Its long channels, kept for the 0.5 V conduction window, give it a third of its neighbours' gm, while its output node is loaded mostly by the Miller capacitance of its feed-forward inverter (the TIQ output pole rose from 28 to 158 MHz with the inverter removed). Wider devices at the same lengths did not help (706 ps at twice the width), since gm and the device capacitance grow together. Shorter lengths lower the window: NMOS and PMOS lengths of 1.0 and 1.0 um gave 0.492 V, 0.8 and 1.5 um gave 0.487 V, and 1.4 and 0.6 um kept 0.507 V for a small gain in speed. A copy of a short inverter with its input tied to its output, placed on q8, brought level 8 to 582 ps, but it lowered the quantizer's gain to about 2, so the mismatch of the two small inverters reached the input: the trip sigma of level 8 rose from 0.92 to 2.69 mV at tt, and the cold mismatch DNL reached 0.53 LSB at ss_cold. The copy was removed. Level 8 keeps a feed-forward inverter of 0.25 um channels, whose lower gain puts less Miller capacitance on q8, and reads 684 to 703 ps at tt with a spread of 84 ps rms (96 ps before), still far from the 12 ps budget. The slow rising delays of levels 13 to 15 (580 to 720 ps) are the other half of the spread, because their PMOS works at about 80 mV of overdrive at their trips.
+
+Transition 8 read 10 mV apart by the search and the ramp
+--------------------------------------------------------
+
+The trim bench's search decides at a 25 MHz clock, and its 500 MS/s ramp then read T8 about 10 mV higher at tt, which put trim_error at 0.512 LSB. The latch's kickback was the first suspect. The clock-rate bench holds the trim code at 16, finds the static trip of level 8 with the clock stopped, and reads T8 on the same ramp of 0.5 mV a sample at a 25 MHz and at a 500 MHz clock. Run on the first cut's own quantizer, latch and encoder netlists at tt, it read 0.49002 and 0.49114 V, 1.1 mV or 0.056 LSB apart. VQ moved by less than 0.2 mV between the two clocks, and the latch tap fell by 3.2 mV at 500 MHz, which the quantizer's gain of about 100 divides to a few tens of microvolts at the input. The levels therefore do not depend on the clock rate by more than 0.06 LSB, and the 10 mV lies between the search's reading and the ramp's reading in the trim bench, which this bench does not contain. The present latch draws a quarter of the first cut's gate charge, its tap falls by 1.0 to 1.1 mV at 500 MHz, and T8 moves by 0.035 LSB at tt and ff_hot and 0.061 LSB at ss_cold, sf_cold and fs_cold. Each transition is read to within a quarter of the 0.5 mV sample step, so the shift is known to about 0.025 LSB.
+
+Clock-rate bench stopped at a 1 ns step
+---------------------------------------
+
+The 25 MHz run of the clock-rate bench stopped with a time step too small at node vddh after 241 ns when it was given a 1 ns step, on the first cut's netlists at tt. It now runs with a 0.5 ns step, as the trim bench's search does.
