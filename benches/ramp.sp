@@ -23,9 +23,9 @@ rtrim0 trim0 0 1k
 vclk clk_s 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 rclk clk_s clk 50
 
-* triangle VMID +/- 260 mV at 4 mV a sample, from 50 ohm
-.param vmid=0.49
-vvin vin_s 0 pwl(0 {vmid-0.26} 20n {vmid-0.26} 280n {vmid+0.26} 540n {vmid-0.26} 560n {vmid-0.26})
+* triangle from 0.26 to 0.78 V at 4 mV a sample, from 50 ohm; it reaches
+* 2 LSB beyond the widest span measured (T1 0.304 V and T15 0.738 V at ff_hot)
+vvin vin_s 0 pwl(0 0.26 20n 0.26 280n 0.78 540n 0.26 546n 0.26)
 rvin vin_s vin 50
 
 xdut vin clk trim4 trim3 trim2 trim1 trim0 d3 d2 d1 d0 vref ibias vddh vdd 0 quatiq
@@ -36,7 +36,7 @@ cd0 d0 0 10f
 
 .control
 save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.vq)
-tran 20p 560n
+tran 200p 546n
 meas tran vq_mean_v avg v(xdut.vq) from=20n to=540n
 set wr_singlescale
 set wr_vecnames

@@ -53,7 +53,7 @@ foreach point 1 2 3 4 5
   alter voffset dc = $&static
   alter vramp pwl = [ 0 -0.025 10n -0.025 110n 0.025 ]
 
-  tran 20p 112n
+  tran 200p 112n
   wrdata supply{$point}.txt v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0)
 end
 .endc

@@ -53,22 +53,32 @@ def sample_codes(time, bits_msb_first, threshold, sample_times):
     return codes
 
 
+def crossing(vin, codes, level, rising=True):
+    """Input at transition level, halfway between the samples either side of it.
+
+    Rising, the step is the one into the first sample with code level or
+    more; falling, the step out of the last such sample.
+    """
+    hits = np.flatnonzero(np.asarray(codes) >= level)
+    if hits.size == 0:
+        raise MeasureError(f"no crossing of transition {level}")
+    if rising:
+        index = hits[0]
+        if index == 0:
+            raise MeasureError(f"transition {level} lies below the start of the record")
+        return 0.5 * float(vin[index - 1] + vin[index])
+    index = hits[-1]
+    if index == len(codes) - 1:
+        raise MeasureError(f"transition {level} lies beyond the end of the record")
+    return 0.5 * float(vin[index] + vin[index + 1])
+
+
 def transitions(vin, codes, rising=True):
-    # rising: first sample with code k or more; falling: last such sample
     vin = np.asarray(vin, dtype=float)
     codes = np.asarray(codes)
     if len(vin) != len(codes) or len(vin) == 0:
         raise MeasureError("input and code records differ in length or are empty")
-    found = np.empty(LEVELS)
-    for k in range(1, LEVELS + 1):
-        hits = np.flatnonzero(codes >= k)
-        if hits.size == 0:
-            raise MeasureError(f"no crossing of transition {k}")
-        index = hits[0] if rising else hits[-1]
-        if index == (0 if rising else len(codes) - 1):
-            raise MeasureError(f"transition {k} lies at the end of the record")
-        found[k - 1] = vin[index]
-    return found
+    return np.array([crossing(vin, codes, k, rising) for k in range(1, LEVELS + 1)])
 
 
 def span_lsb(levels, lsb=LSB):

@@ -4,11 +4,12 @@ import sys
 
 import numpy as np
 
-from measure.codes import MeasureError, codes_seen, dnl_lsb, reversals, span_lsb, transitions
+from measure.codes import LSB, MeasureError, codes_seen, dnl_lsb, reversals, span_lsb, transitions
 from measure.sampling import BITS, converter_samples, load_record, record_columns
 
 # the first samples are taken before the ramp moves
 LEAD_SAMPLES = 4
+MARGIN_LSB = 2.0
 
 
 def split_halves(vin, codes):
@@ -27,7 +28,13 @@ def figures(vin, codes):
     if result["codes"] == 16:
         rising = transitions(vin_up, codes_up, rising=True)
         falling = transitions(vin_down, codes_down, rising=False)
+        margin = min(
+            min(rising[0], falling[0]) - max(vin_up[0], vin_down[-1]),
+            min(vin_up[-1], vin_down[0]) - max(rising[-1], falling[-1])) / LSB
+        if margin < MARGIN_LSB:
+            raise MeasureError(f"the ramp reaches only {margin:.2f} LSB beyond T1 or T15")
         result.update({
+            "margin_lsb": margin,
             "t8_rise_v": rising[7],
             "t8_fall_v": falling[7],
             "t1_rise_v": rising[0],
@@ -35,7 +42,7 @@ def figures(vin, codes):
             "span_rise_lsb": span_lsb(rising),
             "span_fall_lsb": span_lsb(falling),
             "dnl_rise_lsb": dnl_lsb(rising),
-            "hysteresis_lsb": float(np.max(np.abs(rising - falling)) / 0.02),
+            "hysteresis_lsb": float(np.max(np.abs(rising - falling)) / LSB),
         })
     return result
 

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.codes import LSB, MeasureError
+from measure.codes import LSB, MeasureError, crossing
 from measure.sampling import BITS, converter_samples, load_record, record_columns
 
 POINTS = ["2.7 V, 1.08 V", "2.7 V, 1.32 V", "3.6 V, 1.08 V", "3.6 V, 1.32 V", "3.3 V, 1.2 V"]
@@ -12,10 +12,10 @@ LEAD_SAMPLES = 4
 
 
 def level_crossing(vin, codes, level=8):
-    above = np.flatnonzero(codes >= level)
-    if above.size == 0 or above[0] == 0:
-        raise MeasureError(f"the short ramp does not cross transition {level}")
-    return float(vin[above[0]])
+    try:
+        return crossing(vin, codes, level)
+    except MeasureError as error:
+        raise MeasureError(f"the short ramp does not cross transition {level}: {error}") from None
 
 
 def shift_lsb(levels):

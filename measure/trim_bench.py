@@ -9,16 +9,15 @@ import sys
 import numpy as np
 
 from measure import trim_decks
-from measure.codes import LSB, MeasureError, dnl_lsb, load_wrdata, read_header, span_lsb, transitions
+from measure.codes import LSB, MeasureError, crossing, dnl_lsb, load_wrdata, read_header, span_lsb, transitions
 from measure.sampling import BITS, converter_samples
 
 TEMPERATURES = (27.0, -40.0, 105.0)
 TARGET_LEVEL = 8
 PARALLEL = 2
+MARGIN = 2 * LSB
 
-# KLU and a relaxed reltol cut the CPU time of a clock period about sixfold
-# against the project's reltol=1e-4, mostly at the clock edges
-OPTIONS = "klu reltol=1e-3"
+OPTIONS = ""
 
 
 def temperature_name(temp):
@@ -69,12 +68,7 @@ def ramp_samples(path, begin):
 
 
 def first_crossing(vin, codes, level=TARGET_LEVEL):
-    hits = np.flatnonzero(np.asarray(codes) >= level)
-    if hits.size == 0:
-        raise MeasureError(f"no crossing of transition {level}")
-    if hits[0] == 0:
-        raise MeasureError(f"transition {level} lies below the start of the ramp")
-    return float(vin[hits[0]])
+    return crossing(vin, codes, level, rising=True)
 
 
 def worst_drift(t8_by_temp, reference):
@@ -94,7 +88,32 @@ def trim_code(levels, supply):
     return code
 
 
-def search_result(path, done_by):
+def trim_codes(header, rows, times, supply):
+    time = record_column(header, rows, "time")
+    pins = [np.interp(times, time, record_column(header, rows, name)) for name in trim_decks.TRIM_NODES[:5]]
+    return [trim_code([pin[index] for pin in pins], supply) for index in range(len(times))]
+
+
+def check_timeline(header, rows, windows, supply):
+    """Each decision must follow the last sample of its window, as the converter's clock assumes."""
+    quarter = 0.25 * trim_decks.SEARCH_PERIOD
+    done = record_column(header, rows, "v(done_d)")
+    time = record_column(header, rows, "time")
+    for bit, (first, last) in zip(range(4, -1, -1), windows):
+        # from the clock before the window's lead edges up to the decision
+        times = [trim_decks.falling_edge(index) + quarter for index in range(first - trim_decks.SAMPLE_LEAD - 1, last + 1)]
+        codes = trim_codes(header, rows, times, supply)
+        if len(set(codes[:-1])) != 1:
+            raise MeasureError(f"the trim code moved while bit {bit} was sampled")
+        if bit > 0 and not (codes[-1] >> (bit - 1)) & 1:
+            raise MeasureError(f"bit {bit - 1} was not tried right after the samples of bit {bit}")
+        if bit == 0:
+            before, after = np.interp([times[-2], times[-1]], time, done)
+            if before > 0.5 * supply or after < 0.5 * supply:
+                raise MeasureError("done did not follow the samples of bit 0")
+
+
+def search_result(path, done_by, windows=None):
     """Code found by the search, which must be done and hold still from done_by on."""
     header, rows = read_record(path)
     time = record_column(header, rows, "time")
@@ -104,6 +123,8 @@ def search_result(path, done_by):
         raise MeasureError("the search record ends before the search is done")
     if np.min(record_column(header, rows, "v(done_d)")[after]) < 0.5 * supply:
         raise MeasureError("the search was not done in time")
+    if windows is not None:
+        check_timeline(header, rows, windows, supply)
     levels = []
     for name in trim_decks.TRIM_NODES[:5]:
         values = record_column(header, rows, name)[after]
@@ -117,9 +138,59 @@ def ramp_figures(vin, codes, full):
     figures = {"t8": first_crossing(vin, codes)}
     if full:
         levels = transitions(vin, codes, rising=True)
+        if levels[0] - vin[0] < MARGIN or vin[-1] - levels[-1] < MARGIN:
+            raise MeasureError(
+                f"the full ramp ({vin[0]:.3f} to {vin[-1]:.3f} V) does not reach 2 LSB beyond "
+                f"T1 = {levels[0]:.3f} V and T15 = {levels[-1]:.3f} V")
+        figures["t1"] = levels[0]
+        figures["t15"] = levels[-1]
         figures["span"] = span_lsb(levels)
         figures["dnl"] = dnl_lsb(levels)
     return figures
+
+
+def printed_values(log_text):
+    """Every 'name = number' line that ngspice's print wrote."""
+    values = {}
+    for name, value in re.findall(r"^(\S+) = ([-+0-9.eE]+)\s*$", log_text, re.M):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise MeasureError(f"unreadable value {value} of {name}") from None
+    return values
+
+
+def mismatch_draw(log_text, deck):
+    values = printed_values(log_text)
+    missing = [name for name in trim_decks.MISMATCH_DEVICES if name.lower() not in values]
+    if missing:
+        raise MeasureError(f"{deck}: the log prints no {missing[0]}")
+    return [values[name.lower()] for name in trim_decks.MISMATCH_DEVICES]
+
+
+def check_same_sample(draws):
+    """The search and every ramp must simulate the same mismatch sample."""
+    decks = list(draws)
+    if not decks:
+        raise MeasureError("no deck printed its mismatch draw")
+    reference = draws[decks[0]]
+    for deck in decks[1:]:
+        for name, first, other in zip(trim_decks.MISMATCH_DEVICES, reference, draws[deck]):
+            if first != other:
+                raise MeasureError(f"{name} is {first:g} in {decks[0]} but {other:g} in {deck}")
+
+
+def conduction_windows(log_text):
+    """Level 8's windows, VQ - Vtn - |Vtp|, from the operating point of a deck."""
+    values = printed_values(log_text)
+    if "v(xdut.vq)" not in values:
+        raise MeasureError("the log prints no operating point of VQ")
+    windows = {}
+    for stage, (nmos, pmos) in trim_decks.WINDOW_DEVICES.items():
+        if nmos.lower() not in values or pmos.lower() not in values:
+            raise MeasureError(f"the log prints no threshold of level 8's {stage}")
+        windows[stage] = values["v(xdut.vq)"] - values[nmos.lower()] - abs(values[pmos.lower()])
+    return values["v(xdut.vq)"], windows
 
 
 class Runner:
@@ -143,6 +214,7 @@ class Runner:
         if status != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small", text, re.I | re.M):
             raise MeasureError(f"{name}: ngspice failed (exit {status}), see {name}.log")
         check_temperature(text, temp)
+        return text
 
 
 def corner_settings():
@@ -183,9 +255,11 @@ def main():
         raise MeasureError(f"the corner's temperature {corner_temp:g} C is not one of the trim temperatures")
 
     # search at 27 C
-    text, done_by = trim_decks.search_deck(header, netlist, top, search_object, vdd, vddh, counts, samples, OPTIONS)
-    runner.finish(runner.start("search", text), 27.0)
-    code = search_result(os.path.join(folder, "search.txt"), done_by)
+    text, done_by, windows = trim_decks.search_deck(
+        header, netlist, top, search_object, vdd, vddh, counts, samples, OPTIONS)
+    log_text = runner.finish(runner.start("search", text), 27.0)
+    draws = {"search": mismatch_draw(log_text, "search")}
+    code = search_result(os.path.join(folder, "search.txt"), done_by, windows)
 
     # the code held at each temperature, two ramps at a time, the full one first
     pending = sorted(temperatures, key=lambda temp: not full_at[temp])
@@ -200,7 +274,10 @@ def main():
                     header, netlist, top, vdd, vddh, code, temp, full_at[temp], f"{name}.txt", OPTIONS)
                 running.append((temp, name, begin, runner.start(name, text)))
             temp, name, begin, job = running.pop(0)
-            runner.finish(job, temp)
+            log_text = runner.finish(job, temp)
+            draws[name] = mismatch_draw(log_text, name)
+            if full_at[temp]:
+                rail, windows = conduction_windows(log_text)
             results[temp] = ramp_figures(*ramp_samples(os.path.join(folder, f"{name}.txt"), begin), full_at[temp])
     finally:
         # a failed ramp stops the one still running
@@ -208,6 +285,8 @@ def main():
             process.kill()
             process.wait()
             log.close()
+
+    check_same_sample(draws)
 
     t8 = {temp: figures["t8"] for temp, figures in results.items()}
     full_temp = next(temp for temp in TEMPERATURES if full_at[temp])
@@ -218,6 +297,12 @@ def main():
         print(f"drift_lsb = {worst_drift(t8, 27.0):.4f}")
     print(f"dnl_lsb = {full['dnl']:.4f}")
     print(f"span_lsb_{temperature_name(full_temp)} = {full['span']:.4f}")
+    print(f"t1_v = {full['t1']:.5f}")
+    print(f"t15_v = {full['t15']:.5f}")
+    print(f"vq_trimmed_v = {rail:.5f}")
+    print(f"window_quantizer_v = {windows['quantizer']:.4f}")
+    print(f"window_inverter_v = {windows['inverter']:.4f}")
+    print(f"window_trimmed_v = {min(windows.values()):.4f}")
     for temp in temperatures:
         print(f"t8_{temperature_name(temp)}_v = {t8[temp]:.5f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

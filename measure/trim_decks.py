@@ -10,20 +10,41 @@ FIRST_EDGE = 1e-9
 VMID = 0.490
 LSB = 0.02
 
-# short ramp about the target, and the coarse reach of the full ramp
+# short ramp about the target; the full ramp reaches 2 LSB beyond the widest
+# span measured (T1 0.304 V and T15 0.738 V at ff_hot)
 FINE_HALF = 2.5 * LSB
 FINE_STEP = 1e-3
-COARSE_HALF = 0.200
+FULL_LOW = 0.260
+FULL_HIGH = 0.780
 COARSE_STEP = 2e-3
 LEAD_SAMPLES = 6
 TAIL_SAMPLES = 6
 
 # search control; start spans two falling edges of the trim clock
-RESET_RELEASE = 4e-9
+RESET = (2e-9, 4e-9)
 START_HIGH = (6e-9, 66e-9)
+# converter clocks ahead of each bit's first sample, and trim clocks after done
+SAMPLE_LEAD = 3
+SEARCH_TAIL = 2
+EDGE = 50e-12
 
 SAVED = ["v(vin)", "v(clk)", "v(vdd)", "v(d3)", "v(d2)", "v(d1)", "v(d0)", "v(xdut.vq)"]
 TRIM_NODES = ["v(trim4_d)", "v(trim3_d)", "v(trim2_d)", "v(trim1_d)", "v(trim0_d)", "v(done_d)"]
+
+# threshold shifts drawn for the sample, printed by every deck
+MISMATCH_DEVICES = [
+    "@n.xdut.xbank.xqn8.nsg13_lv_nmos[delvto]",
+    "@n.xdut.xbank.xqp8.nsg13_lv_pmos[delvto]",
+    "@n.xdut.xbank.xfn8.nsg13_lv_nmos[delvto]",
+    "@n.xdut.xbank.xfp8.nsg13_lv_pmos[delvto]",
+    "@n.xdut.xota.xmpa.nsg13_hv_pmos[delvto]",
+]
+
+# level 8's quantizer and feed-forward inverter, NMOS then PMOS
+WINDOW_DEVICES = {
+    "quantizer": ("@n.xdut.xbank.xqn8.nsg13_lv_nmos[vth]", "@n.xdut.xbank.xqp8.nsg13_lv_pmos[vth]"),
+    "inverter": ("@n.xdut.xbank.xfn8.nsg13_lv_nmos[vth]", "@n.xdut.xbank.xfp8.nsg13_lv_pmos[vth]"),
+}
 
 
 def settle_counts(source_text):
@@ -39,9 +60,38 @@ def settle_counts(source_text):
     return counts, int(samples.group(1))
 
 
-def search_clocks(counts, samples):
-    # one clock to leave IDLE, then each bit settles and takes its samples
-    return 1 + sum(counts[bit] + samples for bit in range(5))
+def sample_windows(counts, samples):
+    """First and last falling edge of the trim clock on which each bit is sampled.
+
+    Edge 0 is the first falling edge, where start takes the search out of
+    IDLE. Bits run from 4 down to 0, each settling for its count.
+    """
+    windows = []
+    edge = 1
+    for bit in range(4, -1, -1):
+        edge += counts[bit]
+        windows.append((edge, edge + samples - 1))
+        edge += samples
+    return windows
+
+
+def falling_edge(index, period=SEARCH_PERIOD):
+    return FIRST_EDGE + (index + 0.5) * period
+
+
+def gated_clock(windows, vdd, period=SEARCH_PERIOD):
+    """PWL of the converter's clock, pulsing only for the words that are sampled.
+
+    The word read on falling edge k was decided on rising edge k - 1, so each
+    window starts SAMPLE_LEAD rising edges ahead of its first sample.
+    """
+    points = [(0.0, 0.0)]
+    for first, last in windows:
+        for index in range(first - SAMPLE_LEAD, last + 1):
+            rise = FIRST_EDGE + index * period
+            fall = rise + 0.5 * period
+            points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return points
 
 
 def ramp_points(start_time, full):
@@ -54,7 +104,7 @@ def ramp_points(start_time, full):
     low, high = VMID - FINE_HALF, VMID + FINE_HALF
     segments = [(low, high, FINE_STEP)]
     if full:
-        segments = [(VMID - COARSE_HALF, low, COARSE_STEP)] + segments + [(high, VMID + COARSE_HALF, COARSE_STEP)]
+        segments = [(FULL_LOW, low, COARSE_STEP)] + segments + [(high, FULL_HIGH, COARSE_STEP)]
 
     # first sampling edge after the input has held still
     edge = FIRST_EDGE + PERIOD * (int((start_time - FIRST_EDGE) / PERIOD) + 1 + LEAD_SAMPLES)
@@ -72,7 +122,9 @@ def pwl(points):
     return " ".join(f"{time * 1e9:.4f}n {value:.6f}" for time, value in points)
 
 
-def bench_sources(vdd, vddh, period=PERIOD):
+def bench_sources(vdd, vddh, clock=None):
+    if clock is None:
+        clock = f"pulse(0 {vdd} {FIRST_EDGE * 1e9:g}n {EDGE * 1e12:g}p {EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)"
     return f"""
 * supplies and references through their source resistance
 vvddh vddh_s 0 {vddh}
@@ -85,7 +137,7 @@ iibias vddh ibias 10u
 ribias vddh ibias 10meg
 
 * clock, 50 ps edges
-vclk clk_s 0 pulse(0 {vdd} {FIRST_EDGE * 1e9:g}n 50p 50p {(period / 2 - 50e-12) * 1e9:g}n {period * 1e9:g}n)
+vclk clk_s 0 {clock}
 rclk clk_s clk 50
 
 xdut vin clk trim4 trim3 trim2 trim1 trim0 d3 d2 d1 d0 vref ibias vddh vdd 0 quatiq
@@ -103,8 +155,7 @@ def preamble(title, header, netlist, top, temp, options):
 .include "{netlist}"
 .include "{top}"
 .temp {temp:g}
-.options {options}
-"""
+""" + (f".options {options}\n" if options else "")
 
 
 def trim_pins(vdd, code):
@@ -116,44 +167,54 @@ def trim_pins(vdd, code):
     return "\n".join(lines)
 
 
-def control(record, stop, extra_saves=(), extra_columns=(), step=200e-12):
+def control(record, stop, extra_saves=(), extra_columns=(), step=200e-12, windows=False):
     saves = " ".join(SAVED + list(extra_saves))
     columns = " ".join(SAVED + list(extra_columns))
+    lines = [".control", f"save {saves}"]
+    if windows:
+        # vin sits at its dc value, VMID, in this operating point
+        vth = [name for pair in WINDOW_DEVICES.values() for name in pair]
+        lines += ["op", "print v(xdut.vq) " + " ".join(vth)]
+    lines.append("print " + " ".join(MISMATCH_DEVICES))
     # the print step also caps the time step, so it is set to a tenth of a
     # clock and the edges set their own
-    return f"""
-.control
-save {saves}
-tran {step * 1e12:g}p {stop * 1e9:.4f}n
-set wr_singlescale
-set wr_vecnames
-wrdata {record} {columns}
-rusage totcputime
-.endc
-.end
-"""
+    lines += [
+        f"tran {step * 1e12:g}p {stop * 1e9:.4f}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {record} {columns}",
+        ".endc",
+        ".end",
+    ]
+    return "\n" + "\n".join(lines) + "\n"
 
 
 def search_deck(header, netlist, top, search_object, vdd, vddh, counts, samples, options):
     """The search at 27 C while the tester holds VMID at the input."""
-    clocks = search_clocks(counts, samples)
-    done_by = START_HIGH[0] + (clocks + 4) * SEARCH_PERIOD
-    stop = done_by + TAIL_SAMPLES * SEARCH_PERIOD
+    windows = sample_windows(counts, samples)
+    done_by = falling_edge(windows[-1][1] + 1)
+    stop = falling_edge(windows[-1][1] + 1 + SEARCH_TAIL)
     half = 0.5 * vdd
     text = preamble("quatiq trim search co-simulated with the converter", header, netlist, top, 27, options)
-    text += bench_sources(vdd, vddh, SEARCH_PERIOD)
+    text += bench_sources(vdd, vddh, f"pwl({pwl(gated_clock(windows, vdd))})")
     text += f"""
 * tester: VMID from 50 ohm
 vvin vin_s 0 {VMID}
 rvin vin_s vin 50
 
-* search control pins
-vrst rst_s 0 pwl(0 0 {RESET_RELEASE * 1e9:g}n 0 {RESET_RELEASE * 1e9 + 0.1:g}n {vdd})
+* the search's own 25 MHz clock runs throughout; the converter is clocked
+* only around the samples, since the settle intervals carry no figure
+vtck tck 0 pulse(0 {vdd} {FIRST_EDGE * 1e9:g}n {EDGE * 1e12:g}p {EDGE * 1e12:g}p {(SEARCH_PERIOD / 2 - EDGE) * 1e9:g}n {SEARCH_PERIOD * 1e9:g}n)
+
+* search control pins; reset falls and rises so that the search leaves it in IDLE
+vrst rst_s 0 pwl(0 {vdd} {RESET[0] * 1e9:g}n {vdd} {RESET[0] * 1e9 + 0.1:g}n 0 {RESET[1] * 1e9:g}n 0 {RESET[1] * 1e9 + 0.1:g}n {vdd})
 vstart start_s 0 pwl(0 0 {START_HIGH[0] * 1e9:g}n 0 {START_HIGH[0] * 1e9 + 0.1:g}n {vdd} {START_HIGH[1] * 1e9:g}n {vdd} {START_HIGH[1] * 1e9 + 0.1:g}n 0)
 
-* the search runs on the falling edge of CLK, half a period after D changes
-abits [clk rst_s start_s d3] [clk_b rst_b start_b msb_b] tobits
+* the search runs on the falling edge of the clock, half a period after D changes
+abits [tck rst_s start_s] [clk_b rst_b start_b] tobits
 .model tobits adc_bridge in_low={half:g} in_high={half:g} rise_delay=1p fall_delay=1p
+amsb [d3] [msb_b] tomsb
+.model tomsb adc_bridge in_low={0.3 * vdd:g} in_high={0.7 * vdd:g} rise_delay=1p fall_delay=1p
 asearch [~clk_b rst_b start_b msb_b] [trim4_b trim3_b trim2_b trim1_b trim0_b done_b] search
 .model search d_cosim simulation="ivlng" sim_args=["{search_object}"]
 alevels [trim4_b trim3_b trim2_b trim1_b trim0_b done_b] [trim4_d trim3_d trim2_d trim1_d trim0_d done_d] tolevels
@@ -166,7 +227,7 @@ rtrim0 trim0_d trim0 1k
 """
     # 1 ns steps stop with a time step too small at a trim code change
     text += control("search.txt", stop, TRIM_NODES, TRIM_NODES, step=0.5e-9)
-    return text, done_by
+    return text, done_by, windows
 
 
 def ramp_deck(header, netlist, top, vdd, vddh, code, temp, full_ramp, record, options):
@@ -175,10 +236,10 @@ def ramp_deck(header, netlist, top, vdd, vddh, code, temp, full_ramp, record, op
     text += bench_sources(vdd, vddh)
     text += f"""
 * rising ramp about the target, from 50 ohm
-vvin vin_s 0 pwl({pwl(points)})
+vvin vin_s 0 dc {VMID} pwl({pwl(points)})
 rvin vin_s vin 50
 
 {trim_pins(vdd, code)}
 """
-    text += control(record, stop)
+    text += control(record, stop, windows=full_ramp)
     return text, begin

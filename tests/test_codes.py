@@ -35,6 +35,25 @@ def test_falling_ramp_takes_the_last_sample():
         c.transitions(vin, codes, rising=True)
 
 
+def test_transitions_in_the_middle_of_a_step():
+    # 2 mV samples with every level halfway between two of them, and an uneven code 8
+    vin = ramp(0.2, 0.8, 0.002)
+    levels = LEVELS + 0.001
+    levels[8:] += 0.004
+    rising = c.transitions(vin, quantize(vin, levels))
+    assert np.allclose(rising, levels, atol=1e-9)
+    falling = c.transitions(vin[::-1], quantize(vin[::-1], levels), rising=False)
+    assert np.allclose(falling, levels, atol=1e-9)
+    assert c.dnl_lsb(rising) == pytest.approx(c.dnl_lsb(levels), abs=1e-9)
+
+
+def test_crossing_between_unequal_samples():
+    vin = np.array([0.40, 0.41, 0.43, 0.47])
+    assert c.crossing(vin, [7, 7, 8, 8], 8) == pytest.approx(0.42)
+    assert c.crossing(vin[::-1], [8, 8, 7, 7], 8, rising=False) == pytest.approx(0.42)
+    assert c.crossing(vin, [7, 8, 8, 8], 8) == pytest.approx(0.405)
+
+
 def test_missing_crossing_fails():
     vin = ramp(0.2, 0.8, 0.001)
     codes = np.minimum(quantize(vin, LEVELS), 14)

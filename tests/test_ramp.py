@@ -25,6 +25,20 @@ def test_clean_triangle():
     assert result["t8_rise_v"] == pytest.approx(VMID, abs=0.0021)
 
 
+def test_margin_beyond_the_end_levels():
+    vin = triangle(261)
+    result = ramp.figures(vin, np.searchsorted(LEVELS, vin, side="right"))
+    # T1 at 0.34 V, T15 at 0.62 V, ramp from 0.22 to 0.74 V
+    assert result["margin_lsb"] == pytest.approx(6.0, abs=0.1)
+
+
+@pytest.mark.parametrize("low, high", [(VMID - 0.17, VMID + 0.26), (VMID - 0.26, VMID + 0.17)])
+def test_ramp_short_of_2_lsb_beyond_either_end_fails(low, high):
+    vin = triangle(261, low, high)
+    with pytest.raises(c.MeasureError, match="LSB beyond"):
+        ramp.figures(vin, np.searchsorted(LEVELS, vin, side="right"))
+
+
 def test_stuck_falling_half_is_seen():
     # a latch that keeps its state on a falling input reads right while rising only
     vin = triangle(261)

@@ -79,12 +79,29 @@ def test_planted_shift_reads_in_drift(tmp_path, cold, hot):
 
 
 def test_full_ramp_span_and_dnl(tmp_path):
-    path, begin = write_record(tmp_path / "full.txt", 0.01, full=True)
+    # levels halfway between the fine samples and a quarter step off the coarse ones
+    path, begin = write_record(tmp_path / "full.txt", 0.0105, full=True)
     vin, codes = trim_bench.ramp_samples(str(path), begin)
     figures = trim_bench.ramp_figures(vin, codes, full=True)
-    assert figures["span"] == pytest.approx(14.0, abs=0.1)
-    assert figures["dnl"] < 0.1
-    assert figures["t8"] == pytest.approx(trim_decks.VMID + 0.01, abs=0.6e-3)
+    assert figures["span"] == pytest.approx(14.0, abs=0.05)
+    assert figures["dnl"] < 0.05
+    assert figures["t8"] == pytest.approx(trim_decks.VMID + 0.0105, abs=1e-5)
+    assert figures["t1"] == pytest.approx(trim_decks.VMID + 0.0105 - 7 * LSB, abs=0.6e-3)
+
+
+def test_full_ramp_reaches_the_widest_span():
+    points, _, _ = trim_decks.ramp_points(0.0, full=True)
+    values = [value for _, value in points]
+    assert min(values) <= 0.304 - 2 * LSB
+    assert max(values) >= 0.738 + 2 * LSB
+
+
+def test_full_ramp_without_margin_fails(tmp_path):
+    # T1 10 mV above the ramp's start
+    path, begin = write_record(tmp_path / "low.txt", trim_decks.FULL_LOW + 0.010 + 7 * LSB - trim_decks.VMID, full=True)
+    vin, codes = trim_bench.ramp_samples(str(path), begin)
+    with pytest.raises(MeasureError, match="2 LSB beyond"):
+        trim_bench.ramp_figures(vin, codes, full=True)
 
 
 def test_missing_crossing_fails(tmp_path):
@@ -121,7 +138,8 @@ def test_settle_counts_from_source():
     counts, samples = trim_decks.settle_counts((ROOT / "rtl" / "trim_search.sv").read_text())
     assert samples == 7
     assert set(counts) == {0, 1, 2, 3, 4}
-    assert trim_decks.search_clocks({bit: 10 for bit in range(5)}, 7) == 86
+    windows = trim_decks.sample_windows({4: 20, 3: 17, 2: 14, 1: 11, 0: 7}, 7)
+    assert windows == [(21, 27), (45, 51), (66, 72), (84, 90), (98, 104)]
     with pytest.raises(ValueError):
         trim_decks.settle_counts("module trim_search; endmodule")
 
@@ -154,8 +172,8 @@ def pwl_of(deck, source):
 
 def test_search_deck_holds_target():
     counts = {bit: 10 for bit in range(5)}
-    deck, done_by = trim_decks.search_deck("h", "n", "t", "s.vvp", 1.2, 3.3, counts, 7, "klu")
-    assert done_by > trim_decks.START_HIGH[0] + trim_decks.search_clocks(counts, 7) * trim_decks.PERIOD
+    deck, done_by, windows = trim_decks.search_deck("h", "n", "t", "s.vvp", 1.2, 3.3, counts, 7, "klu")
+    assert done_by == pytest.approx(trim_decks.falling_edge(windows[-1][1] + 1))
     assert f"vvin vin_s 0 {trim_decks.VMID}" in deck
     assert 'simulation="ivlng"' in deck and "s.vvp" in deck
     assert ".temp 27" in deck
@@ -194,3 +212,103 @@ def test_search_not_done_fails(tmp_path):
     path = write_search_record(tmp_path / "s.txt", [1.2, 0.0, 0.0, 0.0, 0.0], 80e-9)
     with pytest.raises(MeasureError, match="not done"):
         trim_bench.search_result(path, 60e-9)
+
+
+def test_windows_from_the_operating_point():
+    rail, windows = trim_bench.conduction_windows((CASES / "trim_full_ramp.log").read_text())
+    assert rail == pytest.approx(1.0)
+    assert windows["quantizer"] == pytest.approx(0.35)
+    assert windows["inverter"] == pytest.approx(0.20)
+
+
+def test_windows_missing_threshold_fails():
+    text = (CASES / "trim_full_ramp.log").read_text()
+    text = "\n".join(line for line in text.splitlines() if "xfp8" not in line or "delvto" in line)
+    with pytest.raises(MeasureError, match="inverter"):
+        trim_bench.conduction_windows(text)
+
+
+def draw_of(text, deck="ramp"):
+    return trim_bench.mismatch_draw(text, deck)
+
+
+def test_same_sample_passes_and_a_different_draw_fails():
+    text = (CASES / "trim_full_ramp.log").read_text()
+    other = text.replace("-1.2500000000e-03", "-1.2600000000e-03")
+    trim_bench.check_same_sample({"search": draw_of(text), "ramp_27": draw_of(text)})
+    with pytest.raises(MeasureError, match="xfn8"):
+        trim_bench.check_same_sample({"search": draw_of(text), "ramp_27": draw_of(other)})
+    with pytest.raises(MeasureError, match="xfn8"):
+        trim_bench.check_same_sample({"search": draw_of(other), "ramp_27": draw_of(text), "ramp_m40": draw_of(text)})
+
+
+def test_deck_without_draw_fails():
+    text = (CASES / "trim_full_ramp.log").read_text()
+    text = "\n".join(line for line in text.splitlines() if "xmpa" not in line)
+    with pytest.raises(MeasureError, match="xmpa"):
+        draw_of(text)
+    with pytest.raises(MeasureError):
+        trim_bench.check_same_sample({})
+
+
+def test_converter_clock_pulses_only_around_samples():
+    windows = [(21, 27), (45, 51)]
+    points = trim_decks.gated_clock(windows, SUPPLY)
+    times, values = map(np.array, zip(*points))
+    assert np.all(np.diff(times) > 0)
+    rising = times[1:][(values[1:] > 0.5 * SUPPLY) & (values[:-1] < 0.5 * SUPPLY)]
+    indices = np.round((rising - trim_decks.FIRST_EDGE) / trim_decks.SEARCH_PERIOD).astype(int)
+    lead = trim_decks.SAMPLE_LEAD
+    assert indices.tolist() == list(range(21 - lead, 28)) + list(range(45 - lead, 52))
+    # high for half a period
+    assert np.interp(rising[0] + 0.25 * trim_decks.SEARCH_PERIOD, times, values) == pytest.approx(SUPPLY)
+    assert np.interp(rising[0] + 0.75 * trim_decks.SEARCH_PERIOD, times, values) == pytest.approx(0.0)
+
+
+def run_search_rtl(tmp_path):
+    """Edges on which the search itself samples, from Icarus."""
+    binary = tmp_path / "search.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(CASES / "trim_search_tb.sv"),
+                    str(ROOT / "rtl" / "trim_search.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    return [int(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("sample ")]
+
+
+def test_windows_match_the_search(tmp_path):
+    counts, samples = trim_decks.settle_counts((ROOT / "rtl" / "trim_search.sv").read_text())
+    sampled = run_search_rtl(tmp_path)
+    expected = [edge for first, last in trim_decks.sample_windows(counts, samples) for edge in range(first, last + 1)]
+    assert sampled == expected
+
+
+def write_timeline_record(path, windows, shift=0):
+    """Trim pins of a search whose decisions fall shift edges after each window."""
+    time = np.arange(0.0, trim_decks.falling_edge(windows[-1][1] + 4), 1e-9)
+    code = np.full(len(time), 16)
+    done = np.zeros(len(time))
+    value = 16
+    for bit, (_, last) in zip(range(4, -1, -1), windows):
+        # keep every bit
+        if bit > 0:
+            value |= 1 << (bit - 1)
+        change = time > trim_decks.falling_edge(last + shift) + 1e-9
+        code[change] = value
+        if bit == 0:
+            done[change] = SUPPLY
+    columns = [time, np.full(len(time), SUPPLY), done]
+    for bit in range(4, -1, -1):
+        columns.append(SUPPLY * ((code >> bit) & 1))
+    names = ["time", "v(vdd)", "v(done_d)", "v(trim4_d)", "v(trim3_d)", "v(trim2_d)", "v(trim1_d)", "v(trim0_d)"]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="", fmt="%.9e")
+    return str(path)
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_decisions_off_the_windows_fail(tmp_path, shift):
+    windows = trim_decks.sample_windows({bit: 10 for bit in range(5)}, 7)
+    good = write_timeline_record(tmp_path / "good.txt", windows)
+    done_by = trim_decks.falling_edge(windows[-1][1] + 1)
+    assert trim_bench.search_result(good, done_by, windows) == 31
+    bad = write_timeline_record(tmp_path / "bad.txt", windows, shift)
+    with pytest.raises(MeasureError):
+        trim_bench.search_result(bad, trim_decks.falling_edge(windows[-1][1] + 2), windows)
