@@ -14,6 +14,8 @@ LSB = 0.02
 # span measured (T1 0.304 V and T15 0.738 V at ff_hot)
 FINE_HALF = 2.5 * LSB
 FINE_STEP = 1e-3
+# drift away from 27 C needs no finer reading than the coarse step
+DRIFT_STEP = 2e-3
 FULL_LOW = 0.260
 FULL_HIGH = 0.780
 COARSE_STEP = 2e-3
@@ -94,7 +96,7 @@ def gated_clock(windows, vdd, period=SEARCH_PERIOD):
     return points
 
 
-def ramp_points(start_time, full):
+def ramp_points(start_time, full, fine_step=FINE_STEP):
     """PWL corners of a rising ramp whose samples fall on the clock edges.
 
     The fine part covers the target at FINE_STEP a sample; the full ramp
@@ -102,7 +104,7 @@ def ramp_points(start_time, full):
     where the samples to be measured begin, two clocks before the ramp.
     """
     low, high = VMID - FINE_HALF, VMID + FINE_HALF
-    segments = [(low, high, FINE_STEP)]
+    segments = [(low, high, fine_step)]
     if full:
         segments = [(FULL_LOW, low, COARSE_STEP)] + segments + [(high, FULL_HIGH, COARSE_STEP)]
 
@@ -231,7 +233,8 @@ rtrim0 trim0_d trim0 1k
 
 
 def ramp_deck(header, netlist, top, vdd, vddh, code, temp, full_ramp, record, options):
-    points, stop, begin = ramp_points(0.0, full_ramp)
+    fine_step = FINE_STEP if abs(temp - 27.0) < 0.01 else DRIFT_STEP
+    points, stop, begin = ramp_points(0.0, full_ramp, fine_step)
     text = preamble(f"quatiq ramp at {temp:g} C, trim code {code}", header, netlist, top, temp, options)
     text += bench_sources(vdd, vddh)
     text += f"""

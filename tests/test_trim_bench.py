@@ -179,8 +179,16 @@ def test_search_deck_holds_target():
     assert ".temp 27" in deck
 
 
-def test_ramp_deck_leads_into_ramp():
+def test_drift_ramp_takes_the_coarse_step():
     deck, begin = trim_decks.ramp_deck("h", "n", "t", 1.2, 3.3, 19, -40, False, "r.txt", "klu")
+    times, values = pwl_of(deck, "vvin")
+    edges = begin + trim_decks.PERIOD * np.arange(60)
+    steps = np.diff(np.interp(edges, times, values))
+    assert np.allclose(steps[steps > 0], trim_decks.DRIFT_STEP, atol=1e-9)
+
+
+def test_ramp_deck_leads_into_ramp():
+    deck, begin = trim_decks.ramp_deck("h", "n", "t", 1.2, 3.3, 19, 27, False, "r.txt", "klu")
     times, values = pwl_of(deck, "vvin")
     assert np.all(np.diff(times) > 0)
     low = trim_decks.VMID - trim_decks.FINE_HALF
@@ -188,7 +196,7 @@ def test_ramp_deck_leads_into_ramp():
     edges = begin + trim_decks.PERIOD * np.arange(6)
     assert np.interp(edges[:3], times, values) == pytest.approx([low] * 3)
     assert np.interp(edges[3], times, values) - low == pytest.approx(trim_decks.FINE_STEP, abs=1e-9)
-    assert ".temp -40" in deck
+    assert ".temp 27" in deck
     # code 19 on the trim pins
     assert "vtrim4 trim4_d 0 1.2" in deck and "vtrim3 trim3_d 0 0" in deck and "vtrim0 trim0_d 0 1.2" in deck
 
