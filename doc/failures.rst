@@ -88,3 +88,23 @@ Co-simulated search started at code 0
 -------------------------------------
 
 The d_cosim outputs start low, so the operating point of the search deck sits at code 0 and the reset then steps the rail to code 16. The first settle interval therefore covers a 16-code step, and SETTLE4 is sized for it.
+
+Trim search stopped after it was done at ff_hot
+-----------------------------------------------
+
+At ff_hot the co-simulated search stopped with a time step too small (cause unrecorded) at 4.481 us, on the third clock edge after done, with the sparse solver and gear as well as with KLU. A hysteresis band on the bridge that reads D3 gave the same stop at the same time point, and the record shows a quiet circuit at the clock's breakpoint, so the cause was not found. The converter's clock now pulses only for the words that the search samples (two lead clocks and the seven samples of each bit), while the search logic keeps its own 25 MHz clock, so no converter edge after done is simulated. The search then ran through at ff_hot and chose code 15, the code that the stopped run had already reached.
+
+Trim search stopped with trtol restored for XSPICE
+--------------------------------------------------
+
+ngspice lowers trtol to 1 when XSPICE devices are present. Setting it back to 7 (option xtrtol) cut the search's time points 2.4-fold at tt, but at ff_hot the search stopped with a time step too small at the second clock edge (41 ns), with 50 ps and with 200 ps clock edges. The search deck keeps trtol at 1.
+
+Search reset never asserted
+---------------------------
+
+The search deck's reset started low, so the asynchronous reset saw no falling edge, and the search left its unknown state through the case default on the first clock edge. Its samples therefore fell one clock later than after a real reset. Because the converter's clock is now placed from the search's schedule, the reset falls and rises, and a test runs the search in Icarus with the deck's reset and start and checks the edges on which it samples. The bench also checks in every run that the trim code holds through each sample window and changes right after it.
+
+Operating points failed with KLU
+--------------------------------
+
+With `klu reltol=1e-3` the operating point of the -40 C ramp failed at fs_cold, and that of the 27 C ramp in mismatch samples 2 and 3 at tt. The trim decks now take the project's own options (sparse solver, gear, reltol=1e-3). KLU was no faster than the sparse solver on these decks, so nothing is lost.

@@ -17,8 +17,6 @@ TARGET_LEVEL = 8
 PARALLEL = 2
 MARGIN = 2 * LSB
 
-OPTIONS = ""
-
 
 def temperature_name(temp):
     return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
@@ -256,7 +254,7 @@ def main():
 
     # search at 27 C
     text, done_by, windows = trim_decks.search_deck(
-        header, netlist, top, search_object, vdd, vddh, counts, samples, OPTIONS)
+        header, netlist, top, search_object, vdd, vddh, counts, samples)
     log_text = runner.finish(runner.start("search", text), 27.0)
     draws = {"search": mismatch_draw(log_text, "search")}
     code = search_result(os.path.join(folder, "search.txt"), done_by, windows)
@@ -271,7 +269,7 @@ def main():
                 temp = pending.pop(0)
                 name = f"ramp_{temperature_name(temp)}"
                 text, begin = trim_decks.ramp_deck(
-                    header, netlist, top, vdd, vddh, code, temp, full_at[temp], f"{name}.txt", OPTIONS)
+                    header, netlist, top, vdd, vddh, code, temp, full_at[temp], f"{name}.txt")
                 running.append((temp, name, begin, runner.start(name, text)))
             temp, name, begin, job = running.pop(0)
             log_text = runner.finish(job, temp)

@@ -26,7 +26,7 @@ TAIL_SAMPLES = 6
 RESET = (2e-9, 4e-9)
 START_HIGH = (6e-9, 66e-9)
 # converter clocks ahead of each bit's first sample, and trim clocks after done
-SAMPLE_LEAD = 3
+SAMPLE_LEAD = 2
 SEARCH_TAIL = 2
 EDGE = 50e-12
 
@@ -150,14 +150,14 @@ cd0 d0 0 10f
 """
 
 
-def preamble(title, header, netlist, top, temp, options):
+def preamble(title, header, netlist, top, temp):
     # the header sets the corner's temperature, and the later .temp wins
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
 .include "{top}"
 .temp {temp:g}
-""" + (f".options {options}\n" if options else "")
+"""
 
 
 def trim_pins(vdd, code):
@@ -169,7 +169,7 @@ def trim_pins(vdd, code):
     return "\n".join(lines)
 
 
-def control(record, stop, extra_saves=(), extra_columns=(), step=200e-12, windows=False):
+def control(record, stop, extra_saves=(), extra_columns=(), step=200e-12, windows=False, limit=False):
     saves = " ".join(SAVED + list(extra_saves))
     columns = " ".join(SAVED + list(extra_columns))
     lines = [".control", f"save {saves}"]
@@ -180,8 +180,9 @@ def control(record, stop, extra_saves=(), extra_columns=(), step=200e-12, window
     lines.append("print " + " ".join(MISMATCH_DEVICES))
     # the print step also caps the time step, so it is set to a tenth of a
     # clock and the edges set their own
+    tmax = f" 0 {step * 1e12:g}p" if limit else ""
     lines += [
-        f"tran {step * 1e12:g}p {stop * 1e9:.4f}n",
+        f"tran {step * 1e12:g}p {stop * 1e9:.4f}n{tmax}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {record} {columns}",
@@ -191,13 +192,13 @@ def control(record, stop, extra_saves=(), extra_columns=(), step=200e-12, window
     return "\n" + "\n".join(lines) + "\n"
 
 
-def search_deck(header, netlist, top, search_object, vdd, vddh, counts, samples, options):
+def search_deck(header, netlist, top, search_object, vdd, vddh, counts, samples):
     """The search at 27 C while the tester holds VMID at the input."""
     windows = sample_windows(counts, samples)
     done_by = falling_edge(windows[-1][1] + 1)
     stop = falling_edge(windows[-1][1] + 1 + SEARCH_TAIL)
     half = 0.5 * vdd
-    text = preamble("quatiq trim search co-simulated with the converter", header, netlist, top, 27, options)
+    text = preamble("quatiq trim search co-simulated with the converter", header, netlist, top, 27)
     text += bench_sources(vdd, vddh, f"pwl({pwl(gated_clock(windows, vdd))})")
     text += f"""
 * tester: VMID from 50 ohm
@@ -227,15 +228,16 @@ rtrim2 trim2_d trim2 1k
 rtrim1 trim1_d trim1 1k
 rtrim0 trim0_d trim0 1k
 """
-    # 1 ns steps stop with a time step too small at a trim code change
-    text += control("search.txt", stop, TRIM_NODES, TRIM_NODES, step=0.5e-9)
+    # the rail settles over microseconds, and the clock edges and trim code
+    # changes set their own breakpoints
+    text += control("search.txt", stop, TRIM_NODES, TRIM_NODES, step=2e-9, limit=True)
     return text, done_by, windows
 
 
-def ramp_deck(header, netlist, top, vdd, vddh, code, temp, full_ramp, record, options):
+def ramp_deck(header, netlist, top, vdd, vddh, code, temp, full_ramp, record):
     fine_step = FINE_STEP if abs(temp - 27.0) < 0.01 else DRIFT_STEP
     points, stop, begin = ramp_points(0.0, full_ramp, fine_step)
-    text = preamble(f"quatiq ramp at {temp:g} C, trim code {code}", header, netlist, top, temp, options)
+    text = preamble(f"quatiq ramp at {temp:g} C, trim code {code}", header, netlist, top, temp)
     text += bench_sources(vdd, vddh)
     text += f"""
 * rising ramp about the target, from 50 ohm

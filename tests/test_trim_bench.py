@@ -172,7 +172,7 @@ def pwl_of(deck, source):
 
 def test_search_deck_holds_target():
     counts = {bit: 10 for bit in range(5)}
-    deck, done_by, windows = trim_decks.search_deck("h", "n", "t", "s.vvp", 1.2, 3.3, counts, 7, "klu")
+    deck, done_by, windows = trim_decks.search_deck("h", "n", "t", "s.vvp", 1.2, 3.3, counts, 7)
     assert done_by == pytest.approx(trim_decks.falling_edge(windows[-1][1] + 1))
     assert f"vvin vin_s 0 {trim_decks.VMID}" in deck
     assert 'simulation="ivlng"' in deck and "s.vvp" in deck
@@ -180,7 +180,7 @@ def test_search_deck_holds_target():
 
 
 def test_drift_ramp_takes_the_coarse_step():
-    deck, begin = trim_decks.ramp_deck("h", "n", "t", 1.2, 3.3, 19, -40, False, "r.txt", "klu")
+    deck, begin = trim_decks.ramp_deck("h", "n", "t", 1.2, 3.3, 19, -40, False, "r.txt")
     times, values = pwl_of(deck, "vvin")
     edges = begin + trim_decks.PERIOD * np.arange(60)
     steps = np.diff(np.interp(edges, times, values))
@@ -188,7 +188,7 @@ def test_drift_ramp_takes_the_coarse_step():
 
 
 def test_ramp_deck_leads_into_ramp():
-    deck, begin = trim_decks.ramp_deck("h", "n", "t", 1.2, 3.3, 19, 27, False, "r.txt", "klu")
+    deck, begin = trim_decks.ramp_deck("h", "n", "t", 1.2, 3.3, 19, 27, False, "r.txt")
     times, values = pwl_of(deck, "vvin")
     assert np.all(np.diff(times) > 0)
     low = trim_decks.VMID - trim_decks.FINE_HALF
