@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from time import sleep
 
 import numpy as np
 
@@ -271,11 +272,16 @@ def main():
                 text, begin = trim_decks.ramp_deck(
                     header, netlist, top, vdd, vddh, code, temp, full_at[temp], f"{name}.txt")
                 running.append((temp, name, begin, runner.start(name, text)))
-            temp, name, begin, job = running.pop(0)
+            finished = [entry for entry in running if entry[3][1].poll() is not None]
+            if not finished:
+                sleep(1)
+                continue
+            running.remove(finished[0])
+            temp, name, begin, job = finished[0]
             log_text = runner.finish(job, temp)
             draws[name] = mismatch_draw(log_text, name)
             if full_at[temp]:
-                rail, windows = conduction_windows(log_text)
+                rail, conduction = conduction_windows(log_text)
             results[temp] = ramp_figures(*ramp_samples(os.path.join(folder, f"{name}.txt"), begin), full_at[temp])
     finally:
         # a failed ramp stops the one still running
@@ -298,9 +304,9 @@ def main():
     print(f"t1_v = {full['t1']:.5f}")
     print(f"t15_v = {full['t15']:.5f}")
     print(f"vq_trimmed_v = {rail:.5f}")
-    print(f"window_quantizer_v = {windows['quantizer']:.4f}")
-    print(f"window_inverter_v = {windows['inverter']:.4f}")
-    print(f"window_trimmed_v = {min(windows.values()):.4f}")
+    print(f"window_quantizer_v = {conduction['quantizer']:.4f}")
+    print(f"window_inverter_v = {conduction['inverter']:.4f}")
+    print(f"window_trimmed_v = {min(conduction.values()):.4f}")
     for temp in temperatures:
         print(f"t8_{temperature_name(temp)}_v = {t8[temp]:.5f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
