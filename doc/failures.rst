@@ -108,3 +108,8 @@ Operating points failed with KLU
 --------------------------------
 
 With `klu reltol=1e-3` the operating point of the -40 C ramp failed at fs_cold, and that of the 27 C ramp in mismatch samples 2 and 3 at tt. The trim decks now take the project's own options (sparse solver, gear, reltol=1e-3). KLU was no faster than the sparse solver on these decks, so nothing is lost.
+
+Clocked benches over their CPU budgets
+--------------------------------------
+
+A coarser print step did little for the 500 MS/s benches, because the clock edges set the time points: a 500 MHz clock period holds about 53 time points, almost all within 100 ps of its two edges, at about 35 ms a point on the whole converter. At tt the ramp bench took 8.4 CPU minutes at a 200 ps step (its budget is 2), and 1.6 times as long over its first 150 ns at 20 ps, with the same code at every sample. The supply bench took 11.0 CPU minutes at tt before its ramps were shortened to +/- 20 mV. In the trim bench the search's idle time points cost as much as its edges, so its step limit was raised from 0.5 to 2 ns with the converter clocked only around the samples. At ff_hot that search chose the same code, with VQ within 0.03 mV of the 0.5 ns run at every sampled edge, and took 4.7 instead of 6.7 CPU minutes. The ramps still take most of a trim run, and the full ramp over the widest span alone costs about 8.5 CPU minutes.

@@ -242,16 +242,15 @@ def main():
     subprocess.run(["iverilog", "-g2012", "-o", search_object, source], check=True)
 
     runner = Runner(folder)
-    full_at = {temp: abs(temp - corner_temp) < 0.01 for temp in TEMPERATURES}
+    if not any(abs(temp - corner_temp) < 0.01 for temp in TEMPERATURES):
+        raise MeasureError(f"the corner's temperature {corner_temp:g} C is not one of the trim temperatures")
 
     # a mismatch sample is judged on error and DNL alone, so it skips the
     # drift ramps where the corner itself is at 27 C
     temperatures = TEMPERATURES
-    if os.environ.get("SIGNOFF_SEED") and full_at[27.0]:
+    if os.environ.get("SIGNOFF_SEED") and abs(corner_temp - 27.0) < 0.01:
         temperatures = (27.0,)
         print("trim: mismatch sample, drift ramps not run", file=sys.stderr)
-    if not any(full_at.values()):
-        raise MeasureError(f"the corner's temperature {corner_temp:g} C is not one of the trim temperatures")
 
     # search at 27 C
     text, done_by, windows = trim_decks.search_deck(
@@ -260,47 +259,49 @@ def main():
     draws = {"search": mismatch_draw(log_text, "search")}
     code = search_result(os.path.join(folder, "search.txt"), done_by, windows)
 
-    # the code held at each temperature, two ramps at a time, the full one first
-    pending = sorted(temperatures, key=lambda temp: not full_at[temp])
+    # the code held at each temperature, two ramps at a time, the full one first.
+    # T8 always comes from a short ramp, because the rail sags while a full
+    # ramp climbs into the span and would move T8 with it.
+    pending = [(corner_temp, True)] + [(temp, False) for temp in temperatures]
     running = []
-    results = {}
+    t8 = {}
     try:
         while pending or running:
             while pending and len(running) < PARALLEL:
-                temp = pending.pop(0)
-                name = f"ramp_{temperature_name(temp)}"
+                temp, full_ramp = pending.pop(0)
+                name = f"{'full' if full_ramp else 'ramp'}_{temperature_name(temp)}"
                 text, begin = trim_decks.ramp_deck(
-                    header, netlist, top, vdd, vddh, code, temp, full_at[temp], f"{name}.txt")
-                running.append((temp, name, begin, runner.start(name, text)))
-            finished = [entry for entry in running if entry[3][1].poll() is not None]
+                    header, netlist, top, vdd, vddh, code, temp, full_ramp, f"{name}.txt")
+                running.append((temp, full_ramp, name, begin, runner.start(name, text)))
+            finished = [entry for entry in running if entry[4][1].poll() is not None]
             if not finished:
                 sleep(1)
                 continue
             running.remove(finished[0])
-            temp, name, begin, job = finished[0]
+            temp, full_ramp, name, begin, job = finished[0]
             log_text = runner.finish(job, temp)
             draws[name] = mismatch_draw(log_text, name)
-            if full_at[temp]:
+            figures = ramp_figures(*ramp_samples(os.path.join(folder, f"{name}.txt"), begin), full_ramp)
+            if full_ramp:
                 rail, conduction = conduction_windows(log_text)
-            results[temp] = ramp_figures(*ramp_samples(os.path.join(folder, f"{name}.txt"), begin), full_at[temp])
+                full = figures
+            else:
+                t8[temp] = figures["t8"]
     finally:
-        # a failed ramp stops the one still running
-        for _, _, _, (_, process, log) in running:
+        # a failed ramp stops the others
+        for *_, (_, process, log) in running:
             process.kill()
             process.wait()
             log.close()
 
     check_same_sample(draws)
 
-    t8 = {temp: figures["t8"] for temp, figures in results.items()}
-    full_temp = next(temp for temp in TEMPERATURES if full_at[temp])
-    full = results[full_temp]
     print(f"code = {code}")
     print(f"error_lsb = {abs(t8[27.0] - trim_decks.VMID) / LSB:.4f}")
     if len(t8) > 1:
         print(f"drift_lsb = {worst_drift(t8, 27.0):.4f}")
     print(f"dnl_lsb = {full['dnl']:.4f}")
-    print(f"span_lsb_{temperature_name(full_temp)} = {full['span']:.4f}")
+    print(f"span_lsb_{temperature_name(corner_temp)} = {full['span']:.4f}")
     print(f"t1_v = {full['t1']:.5f}")
     print(f"t15_v = {full['t15']:.5f}")
     print(f"vq_trimmed_v = {rail:.5f}")

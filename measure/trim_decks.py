@@ -99,14 +99,13 @@ def gated_clock(windows, vdd, period=SEARCH_PERIOD):
 def ramp_points(start_time, full, fine_step=FINE_STEP):
     """PWL corners of a rising ramp whose samples fall on the clock edges.
 
-    The fine part covers the target at FINE_STEP a sample; the full ramp
-    adds coarse parts at COARSE_STEP a sample on both sides. Also returns
-    where the samples to be measured begin, two clocks before the ramp.
+    The short ramp covers the target at fine_step a sample, the full ramp
+    the widest span at COARSE_STEP a sample. Also returns where the samples
+    to be measured begin, two clocks before the ramp.
     """
-    low, high = VMID - FINE_HALF, VMID + FINE_HALF
-    segments = [(low, high, fine_step)]
+    segments = [(VMID - FINE_HALF, VMID + FINE_HALF, fine_step)]
     if full:
-        segments = [(FULL_LOW, low, COARSE_STEP)] + segments + [(high, FULL_HIGH, COARSE_STEP)]
+        segments = [(FULL_LOW, FULL_HIGH, COARSE_STEP)]
 
     # first sampling edge after the input has held still
     edge = FIRST_EDGE + PERIOD * (int((start_time - FIRST_EDGE) / PERIOD) + 1 + LEAD_SAMPLES)

@@ -79,13 +79,13 @@ def test_planted_shift_reads_in_drift(tmp_path, cold, hot):
 
 
 def test_full_ramp_span_and_dnl(tmp_path):
-    # levels halfway between the fine samples and a quarter step off the coarse ones
+    # every level a quarter step above a sample
     path, begin = write_record(tmp_path / "full.txt", 0.0105, full=True)
     vin, codes = trim_bench.ramp_samples(str(path), begin)
     figures = trim_bench.ramp_figures(vin, codes, full=True)
     assert figures["span"] == pytest.approx(14.0, abs=0.05)
     assert figures["dnl"] < 0.05
-    assert figures["t8"] == pytest.approx(trim_decks.VMID + 0.0105, abs=1e-5)
+    assert figures["t8"] == pytest.approx(trim_decks.VMID + 0.0105, abs=0.6e-3)
     assert figures["t1"] == pytest.approx(trim_decks.VMID + 0.0105 - 7 * LSB, abs=0.6e-3)
 
 
