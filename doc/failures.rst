@@ -92,7 +92,7 @@ The d_cosim outputs start low, so the operating point of the search deck sits at
 Trim search stopped after it was done at ff_hot
 -----------------------------------------------
 
-At ff_hot the co-simulated search stopped with a time step too small (cause unrecorded) at 4.481 us, on the third clock edge after done, with the sparse solver and gear as well as with KLU. A hysteresis band on the bridge that reads D3 gave the same stop at the same time point, and the record shows a quiet circuit at the clock's breakpoint, so the cause was not found. The converter's clock now pulses only for the words that the search samples (two lead clocks and the seven samples of each bit), while the search logic keeps its own 25 MHz clock, so no converter edge after done is simulated. The search then ran through at ff_hot and chose code 15, the code that the stopped run had already reached.
+At ff_hot the co-simulated search stopped with a time step too small (cause unrecorded) at 4.481 us, on the third clock edge after done, with the sparse solver and gear as well as with KLU. A hysteresis band on the bridge that reads D3 gave the same stop at the same time point, and the record shows a quiet circuit at the clock's breakpoint, so the cause was not found. The converter's clock now pulses only for the words that the search samples (two lead clocks and the seven samples of each bit), while the search logic keeps its own 25 MHz clock, so no converter edge after done is simulated. The search then ran through at ff_hot and chose code 15, the code that the stopped run had already reached, and mismatch sample 4 at tt, whose search had stopped too, ran through as well.
 
 Trim search stopped with trtol restored for XSPICE
 --------------------------------------------------
@@ -112,4 +112,9 @@ With `klu reltol=1e-3` the operating point of the -40 C ramp failed at fs_cold, 
 Clocked benches over their CPU budgets
 --------------------------------------
 
-A coarser print step did little for the 500 MS/s benches, because the clock edges set the time points: a 500 MHz clock period holds about 53 time points, almost all within 100 ps of its two edges, at about 35 ms a point on the whole converter. At tt the ramp bench took 8.4 CPU minutes at a 200 ps step (its budget is 2), and 1.6 times as long over its first 150 ns at 20 ps, with the same code at every sample. The supply bench took 11.0 CPU minutes at tt before its ramps were shortened to +/- 20 mV. In the trim bench the search's idle time points cost as much as its edges, so its step limit was raised from 0.5 to 2 ns with the converter clocked only around the samples. At ff_hot that search chose the same code, with VQ within 0.03 mV of the 0.5 ns run at every sampled edge, and took 4.7 instead of 6.7 CPU minutes. The ramps still take most of a trim run, and the full ramp over the widest span alone costs about 8.5 CPU minutes.
+A coarser print step did little for the 500 MS/s benches, because the clock edges set the time points: a 500 MHz clock period holds about 53 time points, almost all within 100 ps of its two edges, at about 35 ms a point on the whole converter. At a 200 ps step the ramp bench took 8.4 CPU minutes at tt and 15.8 at ss_cold (its budget is 2). Over its first 150 ns a 20 ps step took 1.6 times as long and gave the same code at every sample. The supply bench took 11.0 CPU minutes at tt with +/- 25 mV ramps, and 7.9 at tt and 13.6 at ss_cold with +/- 20 mV ramps and a 2 mV static sweep, which moved no transition by more than 0.1 mV. In the trim bench the search's idle time points cost as much as its edges, so its step limit was raised from 0.5 to 2 ns with the converter clocked only around the samples. At ff_hot that search chose the same code, with VQ within 0.03 mV of the 0.5 ns run at every sampled edge, and took 4.7 instead of 6.7 CPU minutes. The ramps still take most of a trim run, and the full ramp over the widest span alone costs about 8.5 CPU minutes.
+
+Trim error read on the full ramp
+--------------------------------
+
+At tt the trim bench took T8 at 27 C from its full ramp, which climbs into the span from 0.26 V at 1 mV/ns. VQ sagged from 1.089 to 1.043 V over the first 100 ns of that ramp as the bank's current rose, and T8 read 0.4773 V, a trim error of 0.637 LSB. A short ramp from VMID - 2.5 LSB with the same code read 0.4873 V (0.137 LSB). The cold corners and ff_hot already took the 27 C value from a short ramp, so error and drift were read on different ramps at different corners. T8 now comes from a short ramp at every temperature, and the full ramp serves span, DNL and the windows alone. The sag itself is the rail's slow response to the bank's current.
