@@ -128,7 +128,6 @@ Ripple bench stopped at sf_cold with a coarser step
 ---------------------------------------------------
 
 At 30 points a sine period instead of 50, the ripple bench read the same figures at tt, ss_cold, ff_hot and fs_cold (4.100 against 4.098 mV at tt) and took about 17% less time, but at sf_cold the solver stopped with a time step too small 1.78 us into a sine. The bench keeps 50 points a period.
-
 Encoder decoded a late level as a wrong word
 --------------------------------------------
 
@@ -152,17 +151,16 @@ The per-level delay bench read level 8 at 765 ps against 440 to 460 ps for its n
 Transition 8 read 10 mV apart by the search and the ramp
 --------------------------------------------------------
 
-The trim bench's search decides at a 25 MHz clock, and its 500 MS/s ramp then read T8 about 10 mV higher at tt, which put trim_error at 0.512 LSB. The latch's kickback was the first suspect. The clock-rate bench holds the trim code at 16, finds the static trip of level 8 with the clock stopped, and reads T8 on the same ramp of 0.5 mV a sample at a 25 MHz and at a 500 MHz clock. Run on the first cut's own quantizer, latch and encoder netlists at tt, it read 0.49002 and 0.49114 V, 1.1 mV or 0.056 LSB apart. VQ moved by less than 0.2 mV between the two clocks, and the latch tap fell by 3.2 mV at 500 MHz, which the quantizer's gain of about 100 divides to a few tens of microvolts at the input. The levels therefore do not depend on the clock rate by more than 0.06 LSB, and the 10 mV lies in how the trim bench read T8. At tt the first cut's bench took T8 at 27 C from its full ramp, on which the rail sags as the bank's current rises (entry 'Trim error read on the full ramp' below). The trim bench now reads T8 from short ramps only. The present latch draws a quarter of the first cut's gate charge, its tap falls by 1.0 to 1.1 mV at 500 MHz, and T8 moves by 0.035 LSB at tt and ff_hot and 0.061 LSB at ss_cold, sf_cold and fs_cold. Each transition is read to within a quarter of the 0.5 mV sample step, so the shift is known to about 0.025 LSB.
+The trim bench's search decides at a 25 MHz clock, and its 500 MS/s ramp then read T8 about 10 mV higher at tt, which put trim_error at 0.512 LSB. The latch's kickback was the first suspect. The clock-rate bench holds the trim code at 16, finds the static trip of level 8 with the clock stopped, and reads T8 on the same ramp of 0.5 mV a sample at a 25 MHz and at a 500 MHz clock. Run on the first cut's own quantizer, latch and encoder netlists at tt, it read 0.49002 and 0.49114 V, 1.1 mV or 0.056 LSB apart. VQ moved by less than 0.2 mV between the two clocks, and the latch tap fell by 3.2 mV at 500 MHz, which the quantizer's gain of about 100 divides to a few tens of microvolts at the input. The levels therefore do not depend on the clock rate by more than 0.06 LSB, and the 10 mV lies between the search's reading and the ramp's reading in the trim bench, which this bench does not contain. The present latch draws a quarter of the first cut's gate charge, its tap falls by 1.0 to 1.1 mV at 500 MHz, and T8 moves by 0.035 LSB at tt and ff_hot and 0.061 LSB at ss_cold, sf_cold and fs_cold. Each transition is read to within a quarter of the 0.5 mV sample step, so the shift is known to about 0.025 LSB.
 
 Clock-rate bench stopped at a 1 ns step
 ---------------------------------------
 
 The 25 MHz run of the clock-rate bench stopped with a time step too small at node vddh after 241 ns when it was given a 1 ns step, on the first cut's netlists at tt. It now runs with a 0.5 ns step, as the trim bench's search does.
-
 Trim search stopped after it was done at ff_hot
 -----------------------------------------------
 
-At ff_hot the co-simulated search stopped with a time step too small at 4.481 us, on the third clock edge after done, with the sparse solver and gear as well as with KLU. A hysteresis band on the bridge that reads D3 gave the same stop at the same time point, and the record shows a quiet circuit at the clock's breakpoint, so the cause was not found. The converter's clock now pulses only for the words that the search samples (two lead clocks and the seven samples of each bit), while the search logic keeps its own 25 MHz clock, so no converter edge after done is simulated. The search then ran through at ff_hot and chose code 15, the code that the stopped run had already reached, and mismatch sample 4 at tt, whose search had stopped too, ran through as well.
+At ff_hot the co-simulated search stopped with a time step too small (cause unrecorded) at 4.481 us, on the third clock edge after done, with the sparse solver and gear as well as with KLU. A hysteresis band on the bridge that reads D3 gave the same stop at the same time point, and the record shows a quiet circuit at the clock's breakpoint, so the cause was not found. The converter's clock now pulses only for the words that the search samples (two lead clocks and the seven samples of each bit), while the search logic keeps its own 25 MHz clock, so no converter edge after done is simulated. The search then ran through at ff_hot and chose code 15, the code that the stopped run had already reached, and mismatch sample 4 at tt, whose search had stopped too, ran through as well.
 
 Trim search stopped with trtol restored for XSPICE
 --------------------------------------------------
@@ -188,8 +186,3 @@ Trim error read on the full ramp
 --------------------------------
 
 At tt the trim bench took T8 at 27 C from its full ramp, which climbs into the span from 0.26 V at 1 mV/ns. VQ sagged from 1.089 to 1.043 V over the first 100 ns of that ramp as the bank's current rose, and T8 read 0.4773 V, a trim error of 0.637 LSB. A short ramp from VMID - 2.5 LSB with the same code read 0.4873 V (0.137 LSB). The cold corners and ff_hot already took the 27 C value from a short ramp, so error and drift were read on different ramps at different corners. T8 now comes from a short ramp at every temperature, and the full ramp serves span, DNL and the windows alone. The sag itself is the rail's slow response to the bank's current.
-
-Co-simulated search stalled in the sign-off run
------------------------------------------------
-
-In a sign-off run on a clean clone the search deck at ss_cold stopped making progress right after its operating point: ngspice and the Icarus thread of d_cosim both waited on a futex, and the process had used 6 s of CPU time after 19 minutes. The same deck, started alone a few minutes later, ran normally, so the stall depends on timing and not on the circuit. The trim bench now watches the CPU time of each of its ngspice processes, and a process that uses none over 30 polls 10 s apart is stopped and its deck run once more with the same seed. A second stall fails the run, and the bench prints how many decks it started again (stalled_restarts).

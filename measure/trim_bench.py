@@ -16,10 +16,6 @@ from measure.sampling import BITS, converter_samples
 TEMPERATURES = (27.0, -40.0, 105.0)
 TARGET_LEVEL = 8
 PARALLEL = 2
-
-# a deck counts as stalled after this many polls without CPU time
-POLL_SECONDS = 10
-IDLE_POLLS = 30
 MARGIN = 2 * LSB
 
 
@@ -196,38 +192,9 @@ def conduction_windows(log_text):
     return values["v(xdut.vq)"], windows
 
 
-def cpu_seconds(pid):
-    """User and system time of a running process, from /proc."""
-    with open(f"/proc/{pid}/stat") as handle:
-        fields = handle.read().rsplit(")", 1)[1].split()
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-
 class Runner:
-    def __init__(self, folder, poll_seconds=POLL_SECONDS, idle_polls=IDLE_POLLS):
+    def __init__(self, folder):
         self.folder = folder
-        self.poll_seconds = poll_seconds
-        self.idle_polls = idle_polls
-        self.restarts = 0
-
-    def wait(self, process):
-        """Exit status, or None for a process that used no CPU time over idle_polls polls."""
-        last, idle = -1.0, 0
-        while True:
-            try:
-                return process.wait(timeout=self.poll_seconds)
-            except subprocess.TimeoutExpired:
-                pass
-            try:
-                used = cpu_seconds(process.pid)
-            except (OSError, ValueError, IndexError):
-                continue
-            idle = idle + 1 if used - last < 0.05 else 0
-            last = used
-            if idle >= self.idle_polls:
-                process.kill()
-                process.wait()
-                return None
 
     def start(self, name, text):
         deck = os.path.join(self.folder, f"{name}.sp")
@@ -239,20 +206,7 @@ class Runner:
 
     def finish(self, job, temp):
         name, process, log = job
-        status = self.wait(process)
-        if status is None:
-            # the co-simulation can deadlock at the start of the transient (two
-            # threads on a futex, no CPU used); the same deck and seed run again
-            log.close()
-            print(f"trim: {name} stalled with no CPU time, started again", file=sys.stderr)
-            self.restarts += 1
-            with open(os.path.join(self.folder, f"{name}.sp")) as handle:
-                text = handle.read()
-            name, process, log = self.start(name, text)
-            status = self.wait(process)
-            if status is None:
-                log.close()
-                raise MeasureError(f"{name}: ngspice stalled twice with no CPU time, see {name}.log")
+        status = process.wait()
         log.close()
         with open(os.path.join(self.folder, f"{name}.log")) as handle:
             text = handle.read()
@@ -358,7 +312,6 @@ def main():
         print(f"t8_{temperature_name(temp)}_v = {t8[temp]:.5f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"stalled_restarts = {runner.restarts}")
 
 
 if __name__ == "__main__":

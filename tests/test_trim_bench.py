@@ -320,33 +320,3 @@ def test_decisions_off_the_windows_fail(tmp_path, shift):
     bad = write_timeline_record(tmp_path / "bad.txt", windows, shift)
     with pytest.raises(MeasureError):
         trim_bench.search_result(bad, trim_decks.falling_edge(windows[-1][1] + 2), windows)
-
-
-def sleeper(seconds):
-    return subprocess.Popen([sys.executable, "-c", f"import time; time.sleep({seconds})"])
-
-
-def test_stalled_process_is_caught(tmp_path):
-    runner = trim_bench.Runner(str(tmp_path), poll_seconds=0.1, idle_polls=3)
-    process = sleeper(30)
-    assert runner.wait(process) is None
-    assert process.poll() is not None
-
-
-def test_busy_process_is_left_to_finish(tmp_path):
-    runner = trim_bench.Runner(str(tmp_path), poll_seconds=0.1, idle_polls=3)
-    process = subprocess.Popen([sys.executable, "-c", "import time\nend = time.time() + 1.5\nwhile time.time() < end: pass"])
-    assert runner.wait(process) == 0
-
-
-def test_deck_that_stalls_twice_fails(tmp_path, monkeypatch):
-    runner = trim_bench.Runner(str(tmp_path), poll_seconds=0.1, idle_polls=3)
-    (tmp_path / "search.sp").write_text("* deck\n")
-
-    def start(name, text):
-        return name, sleeper(30), open(tmp_path / f"{name}.log", "w")
-
-    monkeypatch.setattr(runner, "start", start)
-    with pytest.raises(MeasureError, match="stalled twice"):
-        runner.finish(start("search", ""), 27.0)
-    assert runner.restarts == 1
