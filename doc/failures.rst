@@ -186,3 +186,8 @@ Trim error read on the full ramp
 --------------------------------
 
 At tt the trim bench took T8 at 27 C from its full ramp, which climbs into the span from 0.26 V at 1 mV/ns. VQ sagged from 1.089 to 1.043 V over the first 100 ns of that ramp as the bank's current rose, and T8 read 0.4773 V, a trim error of 0.637 LSB. A short ramp from VMID - 2.5 LSB with the same code read 0.4873 V (0.137 LSB). The cold corners and ff_hot already took the 27 C value from a short ramp, so error and drift were read on different ramps at different corners. T8 now comes from a short ramp at every temperature, and the full ramp serves span, DNL and the windows alone. The sag itself is the rail's slow response to the bank's current.
+
+Search not loaded in a folder with capitals
+-------------------------------------------
+
+In a sign-off run from a clone under a folder with capital letters, every trim run failed with the search not done in time, and the search deck at ss_cold stopped without using CPU time. ngspice lowers the case of the strings in a deck, so the co-simulation looked for the compiled search under a path that did not exist, started with no ports and held the trim code at 0. The search is now named relative to the run folder, in which ngspice runs, and the trim bench fails at once on the co-simulator's load messages.

@@ -16,6 +16,9 @@ from measure.sampling import BITS, converter_samples
 TEMPERATURES = (27.0, -40.0, 105.0)
 TARGET_LEVEL = 8
 PARALLEL = 2
+
+# ngspice errors, and a co-simulation that did not load its search
+FAILURES = r"^\s*Error|simulation interrupted|Timestep too small|Unable to open input file|mismatched XSPICE/co-simulator"
 MARGIN = 2 * LSB
 
 
@@ -210,7 +213,7 @@ class Runner:
         log.close()
         with open(os.path.join(self.folder, f"{name}.log")) as handle:
             text = handle.read()
-        if status != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small", text, re.I | re.M):
+        if status != 0 or re.search(FAILURES, text, re.I | re.M):
             raise MeasureError(f"{name}: ngspice failed (exit {status}), see {name}.log")
         check_temperature(text, temp)
         return text
@@ -238,8 +241,10 @@ def main():
         counts, samples = trim_decks.settle_counts(handle.read())
 
     # the compiled search stays in the run folder
-    search_object = os.path.join(folder, "trim_search.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", search_object, source], check=True)
+    # ngspice lowers the case of the deck's strings, so the search is named
+    # relative to the run folder, where ngspice runs
+    search_object = "trim_search.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, search_object), source], check=True)
 
     runner = Runner(folder)
     if not any(abs(temp - corner_temp) < 0.01 for temp in TEMPERATURES):

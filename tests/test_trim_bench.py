@@ -320,3 +320,15 @@ def test_decisions_off_the_windows_fail(tmp_path, shift):
     bad = write_timeline_record(tmp_path / "bad.txt", windows, shift)
     with pytest.raises(MeasureError):
         trim_bench.search_result(bad, trim_decks.falling_edge(windows[-1][1] + 2), windows)
+
+
+def test_search_that_did_not_load_fails(tmp_path):
+    runner = trim_bench.Runner(str(tmp_path))
+    log = open(tmp_path / "search.log", "w")
+    log.write("Doing analysis at TEMP = 27.000000\n"
+              "trim_search.vvp: Unable to open input file.\n"
+              "Instance: asearch   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.\n")
+    log.flush()
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        runner.finish(("search", process, log), 27.0)
