@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/quatiq.toml
 
-.PHONY: setup ramp test signoff bench clean
+.PHONY: setup ramp test signoff bench crossings mismatch clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -27,6 +27,18 @@ BENCH ?= ramp
 CORNER ?= tt
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# outside CI: each block's shortest bench at the range crossings (doc/crossings.rst)
+crossings: setup
+	status=0; for bench in bank_dc latch loop startup; do \
+	  signoff sim benches/crossings.toml $$bench -j 1 --out build/crossings/$$bench || status=1; \
+	done; exit $$status
+
+# outside CI: 30 mismatch samples of the bank at the cold corners, trip sigma of every level
+mismatch: setup
+	status=0; for corner in sf_cold ss_cold; do \
+	  signoff sim $(CONFIG) bank_dc --corner $$corner --samples 30 -j 1 --out build/mismatch/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 quatiq datasheet
 ================
 
-quatiq is a 4-bit, 500 MS/s flash ADC hard macro on IHP SG13G2. Its fifteen levels are the trip voltages of threshold-inverter quantizers on a regulated rail VQ, and a 5-bit trim of VQ places the 7-to-8 transition on the mid-scale target VMID = 0.490 V once, in production, at 27 C. The figures in the README's results table are from schematic simulations. Nothing here is extracted yet.
+quatiq is a 4-bit, 500 MS/s flash ADC hard macro on IHP SG13G2. Its fifteen levels are the trip voltages of threshold-inverter quantizers on a regulated rail VQ, and a 5-bit trim of VQ places the 7-to-8 transition on the mid-scale target VMID = 0.490 V once, in production, at 27 C. The figures in the README's results table are from schematic simulations. Nothing here is extracted yet, and the converter does not yet meet every row of its specification (signoff/pending).
 
 Operating conditions
 --------------------
@@ -29,14 +29,14 @@ Operating conditions
 Transfer
 --------
 
-Transition k lies at VMID + (k - 8) LSB at tt after trim, with LSB = 20 mV. The span follows the quantizers' conduction window and therefore process and temperature. Full scale at a corner is the converter's own, 16/14 (T15 - T1), and the receiver's gain loop sets the input to it. The ramp bench at 4 mV a sample read T15 - T1 as 15.0 LSB at tt, 9.6 at ss_cold, 21.7 at ff_hot, 12.4 at sf_cold and 12.0 at fs_cold (schematic, rising half, with the rail moving as described in the README).
+Transition k lies at VMID + (k - 8) LSB at tt after trim, with LSB = 20 mV. The span follows the quantizers' conduction window and therefore process and temperature. Full scale at a corner is the converter's own, 16/14 (T15 - T1), and the receiver's gain loop sets the input to it. The ramp bench at 4 mV a sample read T15 - T1 as 14.2 LSB at tt, 9.4 at ss_cold, 20.0 at ff_hot, 11.6 at sf_cold and 11.4 at fs_cold (sign-off run of commit 46d90c8, schematic, rising half, code 16, with the rail moving as described in the README).
 
 Production trim
 ---------------
 
 The trim code is found once per part at 27 C by the trim search (rtl/trim_search.sv), which runs on the tester's clock and reads the converter's MSB (D3).
 
-1. Power the part and apply VREF and IBIAS. VQ settles within 1 us of VDDH reaching 2.7 V.
+1. Power the part and apply VREF and IBIAS. VQ settles within 2.5 us of VDDH reaching 2.7 V (start-up bench, 2.0 to 2.3 us at the five corners, schematic).
 2. Hold VIN at VMID = 0.490 V from a 50 ohm source.
 3. Drive CLK at 25 MHz. The search's settle counts are in cycles of this clock.
 4. Release the search's reset and pulse start across at least one falling clock edge. The search starts at code 16 and decides one bit at a time, MSB first. After each trial step it waits for VQ to settle (20, 17, 14, 11 and 7 clocks for bits 4 to 0, twice the settling time at ss_cold) and takes the majority of 7 samples of D3. A bit is kept when D3 reads high, since a higher code raises VQ and the levels.
