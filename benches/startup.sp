@@ -113,8 +113,9 @@ wrdata startup_late_vref.txt v(vddh) v(vdd) v(vref) i(vbias) v(vq) v(vtap)
 alterparam tvref = 0
 alterparam tvdd = 4u
 reset
-* VDD arriving late stalls the solver at ss_cold near 0.4 us with 10 ns steps
-tran 5n 12u 0 5n
+* VDD arriving late stalls the solver at ss_cold near 0.4 us with 10 ns
+* steps, and at ff_hot near 4.45 us with 5 ns steps
+tran 4n 12u 0 4n
 wrdata startup_late_vdd.txt v(vddh) v(vdd) v(vref) i(vbias) v(vq) v(vtap)
 alterparam tvdd = 0
 alterparam ibias_on = 0

@@ -191,3 +191,8 @@ Search not loaded in a folder with capitals
 -------------------------------------------
 
 In a sign-off run from a clone under a folder with capital letters, every trim run failed with the search not done in time, and the search deck at ss_cold stopped without using CPU time. ngspice lowers the case of the strings in a deck, so the co-simulation looked for the compiled search under a path that did not exist, started with no ports and held the trim code at 0. The search is now named relative to the run folder, in which ngspice runs, and the trim bench fails at once on the co-simulator's load messages.
+
+Start-up bench stalled where VDD arrives late
+---------------------------------------------
+
+With the merged bank and rail, the start-up case in which VDD arrives 4 us after VDDH stopped with a time step too small at node vddh: at ss_cold near 0.4 us with 10 ns steps, and at ff_hot near 4.45 us with 5 ns steps. Steps of 2, 4 and 7 ns ran through at both corners with the same figures to the last digit printed. The case now takes 4 ns steps, with which all five corners ran through.
