@@ -63,7 +63,7 @@ First review
      - major
      - Settle intervals of the search come from the regulator's step response. The whole run is held to 165 CPU minutes and the CPU time of every bench run is recorded.
      - CPU table in the README, from the CI run
-     - open: the run took CPUTOTAL CPU minutes, over the 165 minute budget (README, CPU time)
+     - open: the run took about 348 CPU minutes, over the 165 minute budget (README, CPU time)
 
 Second review
 -------------
@@ -95,7 +95,7 @@ Second review
      - major
      - The power bench's transistor codes are compared with the model's sample by sample, also at ss_cold.
      - power bench (sine_codes, enob_schematic_bits); comparison with the model
-     - still open: the sine bench at the corner's own full scale reads 13 of 16 codes and 3.33 bits at tt (SINESS) (sign-off run of commit 46d90c8, schematic). The model comparison waits for the model
+     - still open: the sine bench at the corner's own full scale reads 13 of 16 codes and 3.33 bits at tt, and 12 codes and 3.20 bits at ss_cold (sign-off run of commit 46d90c8, schematic). The model comparison waits for the model
    * - R4
      - CLKB could be read as inverted CLK, which leaves the encoder 1 ns for a 1.5 ns path at ss_cold. A slow ramp hides a late word, a fast input does not.
      - major
@@ -189,7 +189,7 @@ The first cut's netlists, benches, measurements and waveforms were reviewed by r
      - major
      - Every run is costed, the faults' reruns among them, with a reserve of about 10 %.
      - CPU table in the README, from the CI run
-     - open: the run took CPUTOTAL CPU minutes, over 165, with the trim, ramp, supply and sine runs over their budgets (README, CPU time)
+     - open: the run took about 348 CPU minutes, over 165, with the trim, ramp, supply and sine runs over their budgets (README, CPU time)
    * - P2
      - 1 pF of input capacitance conflicts with 1.3 mV of trip sigma, which needs about 80 um2 of gate.
      - major

@@ -47,17 +47,57 @@ The mid-scale target VMID is 0.490 V. It is where level 8 has equal NMOS and PMO
 
 ## Results
 
-Every figure below comes from schematic simulations in ngspice, in the sign-off run `signoff run signoff/quatiq.toml` that `.ci/run` made on a clean clone of commit RUNCOMMIT on an 8-core machine. Nothing is extracted yet, and the real-number model is not built. The run ends in SIGNOFF OPEN, and every item that still fails is listed in signoff/pending with its figure at every corner.
+Every figure below comes from schematic simulations in ngspice, in the sign-off run `signoff run signoff/quatiq.toml` that `.ci/run` made on a clean clone of commit 46d90c8 on an 8-core machine. The start-up figures come from `signoff sim signoff/quatiq.toml startup` at each corner with the start-up bench of commit 2d7e655, because in that run the start-up bench stopped at ff_hot where VDD arrives late (doc/failures.rst); the circuits are the same. Nothing is extracted yet, and the real-number model is not built. With that bench, every item that still fails is listed in signoff/pending with its figure at every corner.
 
 Corners: tt (27 C, 3.3 V, 1.2 V); ss_cold (-40 C, 2.7 V, 1.08 V); ff_hot (105 C, 3.6 V, 1.32 V); sf_cold and fs_cold (-40 C, 2.7 V, 1.08 V). Mismatch rows give the range over their eight fixed-seed samples.
 
 The specification's rows:
 
-LOCKEDTABLE
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | bench |
+|---|---|---|---|---|---|---|---|
+| codes in a slow ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | ramp |
+| code reversals, both halves | 0 | 0 | 0 | 0 | 0 | 0 | ramp |
+| 7-to-8 error after trim (LSB) | 0.5 | 0.225 | 0.322 | 0.014 | 0.173 | 0.176 | trim |
+| error after trim, 8 samples at tt (LSB) | 0.5 | 0.027 to 0.327 | | | | | trim |
+| drift over -40 to 105 C (LSB) | 1.5 | 0.770 | 0.674 | 0.921 | 0.723 | 0.722 | trim |
+| drift, stretch (LSB) | 0.75 | 0.770 | 0.674 | 0.921 | 0.723 | 0.722 | trim |
+| DNL after trim (LSB) | 0.5 | 0.108 | 0.078 | 0.072 | 0.098 | 0.090 | trim |
+| DNL after trim, 8 samples at tt (LSB) | 0.5 | 0.108 to 0.217 | | | | | trim |
+| 7-to-8 shift over supplies (LSB) | 0.25 | 0.004 | 0.002 | 0.009 | 0.004 | 0.007 | supply |
+| phase margin, worst loop (deg) | at least 45 | 74.4 | 73.6 | 74.9 | 73.3 | 73.4 | loop |
+| start-up settling (us) | 10 | 2.34 | 2.28 | 2.15 | 2.03 | 2.24 | startup |
+| start-up peak of VQ (V) | 1.5 | 1.285 | 1.281 | 1.290 | 1.283 | 1.287 | startup |
+| power with a -1 dBFS sine (mW) | 8 | 7.42 | | | | | power |
+
+The model, logic and flow rows are not built. The stretch drift row gates nothing.
 
 The project's own rows, from the plan's budgets and its reviews:
 
-OWNTABLE
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | bench |
+|---|---|---|---|---|---|---|---|
+| main loop phase margin (deg) | at least 58 | 75.6 | 77.9 | 74.9 | 76.7 | 77.0 | loop |
+| local loop phase margin (deg) | at least 45 | 74.4 | 73.6 | 77.7 | 73.3 | 73.4 | loop |
+| VQ with IBIAS absent (V) | 0.3 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | startup |
+| VQ ripple, full-scale sines 0.1 to 250 MHz (mV) | 2 | 4.09 | 2.70 | 4.74 | 4.01 | 4.41 | ripple |
+| rail impedance peak, 0.1 to 500 MHz (ohm) | 8 | 12.6 | 11.6 | 14.9 | 36.1 | 11.9 | ripple |
+| VQ through over-range input steps (mV) | 8 | 7.48 | 4.05 | 12.0 | 6.49 | 6.09 | overrange |
+| VQ through a 0.3 V VDDH step (mV) | 8 | 5.31 | 4.99 | 5.51 | 5.12 | 5.24 | supply_step |
+| sine near Nyquist, codes seen | at least 16 | 13 | 12 | | | | power |
+| sine near Nyquist, ENOB (bit) | at least 3.5 | 3.33 | 3.20 | | | | power |
+| per-level delay spread (ps rms) | 12 | 84.3 | 95.2 | | | | delay |
+| wrong words after code jumps | 0 | 22 | 12 | 17 | 8 | 11 | jump |
+| logic settled after the sampling edge (ns) | 1.5 | | 1.00 | | | | jump |
+| T8 shift, 25 against 500 MHz clock (LSB) | 0.1 | 0.036 | 0.036 | 0.035 | 0.036 | 0.036 | clockrate |
+| latch decision, lowest and highest tap (ns) | 0.5 | 0.207 | 0.429 | 0.143 | 0.287 | 0.386 | latch |
+| latch nodes above VDD (V) | 0.3 | 0.175 | 0.161 | 0.173 | 0.162 | 0.165 | latch |
+| latch nodes below VSS (V) | 0.3 | 0.027 | 0.044 | 0.019 | 0.035 | 0.037 | latch |
+| bank DNL, ideal 1.10 V rail (LSB) | 0.2 | 0.022 | 0.153 | 0.050 | 0.139 | 0.048 | bank_dc |
+| bank DNL, eight mismatch samples (LSB) | 0.5 | | 0.194 to 0.359 | | 0.176 to 0.296 | | bank_dc |
+| window of level 8 at 1.10 V (V) | at least 0.5 | 0.515 | | | | | bank_dc |
+| narrower window of level 8 on the trimmed rail (V) | at least 0.3 | | 0.177 | | 0.230 | | trim |
+| bank input capacitance, worst (fF) | 1000 | 1531 | 1749 | 1540 | 1702 | 1716 | bank_dc |
+| its variation over VMID +/- 160 mV (fF) | 150 | 442 | 1002 | 167 | 870 | 655 | bank_dc |
+| bank current at mid-scale (mA) | 0.8 | 0.779 | | | | | bank_dc |
 
 The rail misses its impedance and ripple rows. The shunt holds it at 8 to 12 ohm from 1 to 10 MHz, but its gain runs out against the 100 pF rail capacitance near 60 to 90 MHz, where the impedance peaks (ripple bench). The quantizers are still too slow at 500 MS/s. Level 8 and levels 13 to 15 lag their neighbours by up to 250 ps, so the per-level delay spread is 84 ps rms at tt against 12 ps, the near-Nyquist sine reaches 13 of 16 codes, and words after a code jump are wrong. The input capacitance is over its 1 pF budget, as the trip sigma budget predicts.
 
@@ -78,7 +118,27 @@ The supply bench (200 ps), the sine bench (100 ps) and the jump bench (100 ps) h
 
 ### CPU time
 
-CPUTABLE
+The sign-off run of commit 46d90c8 on a clean clone (`.ci/run`, 8 cores, with two runs of `make crossings` and `make mismatch` sharing the machine for part of it) took about 63 minutes and 348 CPU minutes, which is more than twice the budget of 165 CPU minutes. Its trim runs also exceed the 12-minute limit on a single run. The table gives each bench's runs in that run, from the run folders' file times, except for trim, whose command bench prints its ngspice processes' CPU time. Runs shared the cores, so the wall times are upper bounds of CPU time.
+
+| bench | runs | all runs (min) | longest run (min) | budget a run (min) |
+|---|---|---|---|---|
+| trim | 13 | 171.2 CPU | 27.3 (ss_cold) | 3.25 |
+| ramp | 5 | 58.0 | 24.7 (ss_cold) | 2 |
+| supply | 5 | 46.1 | 19.6 (ss_cold) | 2 |
+| power (sine) | 2 | 31.2 | 22.7 (ss_cold) | 3 |
+| clockrate | 5 | 15.0 | 6.4 | 1 |
+| supply_step | 5 | 9.3 | 3.9 | 0.5 |
+| jump | 5 | 8.8 | 3.5 | 1 |
+| ripple | 5 | 7.4 | 1.8 | 0.75 |
+| loop | 5 | 6.7 | 3.4 | 0.75 |
+| startup | 5 | 4.4 | 1.0 | 0.75 |
+| overrange | 5 | 3.1 | 1.3 | 0.5 |
+| latch | 5 | 1.4 | 0.3 | 0.1 |
+| bank_dc | 21 | 0.5 | less than 0.1 | 0.1 |
+| delay | 2 | 0.3 | 0.2 | 0.5 |
+| fault rail_decoupling_small (loop at five corners) | 5 | 3.2 wall | | |
+
+Every 500 MHz clock period of the whole converter costs about 53 time points at its two edges, at about 35 ms a point, so the whole-converter benches cannot reach their budgets by step size alone. A later machine with 2 cores would take about 3 hours for this run, past CI's limit.
 
 ## Using it
 
