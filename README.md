@@ -156,6 +156,8 @@ Other targets:
 ```
 make bench BENCH=loop CORNER=ss_cold   # one bench at one corner
 make signoff                           # the whole sign-off run, every bench at every corner
+make crossings                         # outside CI: shortest benches at the range crossings (doc/crossings.rst)
+make mismatch                          # outside CI: 30 mismatch samples of the bank at the cold corners (doc/mismatch.rst)
 ```
 
 `.ci/run` installs what CI needs, runs `make test`, runs signoff on every configuration in signoff/ and prints signoff/pending.
