@@ -129,7 +129,7 @@ The first cut's netlists, benches, measurements and waveforms were reviewed by r
      - blocker
      - A bubble-tolerant encoder from kit cells, and level 8 as fast as its neighbours.
      - tests/test_encoder.py (every code and single bubble), delay bench, sine bench (power)
-     - encoder closed: every clean code exact and every single bubble within 1 LSB (tests/test_encoder.py, which also finds the first cut's 41 misses). Level 8 still open: 684 to 703 ps against 440 to 460 ps for its neighbours at tt, spread 84 ps rms at tt and 95 ps at ss_cold; the sine reaches 13 of 16 codes with 3.33 bits at tt (sign-off run of commit 46d90c8, schematic)
+     - encoder closed: every clean code exact and every single bubble within 1 LSB (tests/test_encoder.py, which also finds the first cut's 41 misses). Level 8 still open: 684 to 703 ps against 440 to 460 ps for its neighbours at tt, spread 84 ps rms at tt and 95 ps at ss_cold; the sine reaches 13 of 16 codes with 3.33 bits at tt (sign-off run of commit 46d90c8, schematic). Level 8 on shorter channels at the same gate area (attempt 2) read a spread of 69.3 ps rms at tt but left the error after trim at 0.472 LSB at ss_cold, and was not kept (single-bench runs, schematic)
    * - S3
      - With the rail at its highest trim, the latch's precharged nodes reach 1.70 and 1.86 V on 1.32 V at ff_hot and kick a quantizer output by 0.49 V.
      - blocker
