@@ -200,6 +200,11 @@ With the merged bank and rail, the start-up case in which VDD arrives 4 us after
 Level 8 on shorter channels eats the trim margin
 ------------------------------------------------
 
-Level 8's quantizer was tried with three quarters of its channel lengths at the same gate area and the same W/L ratio between its devices (NMOS 5.475/1.279 um, PMOS 9.213/0.461 um), so that its trip sigma stays as it was. On the delay bench it read 562 and 572 ps at tt against 684 and 703 ps, and the spread fell from 84.3 to 69.3 ps rms at tt and from 95.2 to 84.3 ps at ss_cold. At tt the sine gave 3.39 bits (3.33 before) and still 13 codes, the jump bench 17 wrong words of 40 (22 before), the window of level 8 read 0.507 V and the bank current 0.793 mA. Its trip moved from 0.490 to 0.486 V, and the trim bench then left level 8 0.375 LSB from the target at tt and 0.472 LSB at ss_cold (0.225 and 0.322 before), with DNL after trim of 0.19 to 0.34 LSB (0.07 to 0.11 before). Drift stayed at 0.62 to 0.97 LSB and the ramp at tt gave 16 codes in order. With the error after trim that close to its 0.5 LSB limit at the nominal sample, the eight mismatch samples could not be counted on, and their run was not finished, so the change was not kept. Level 8 needs a faster quantizer whose trip is refitted to VMID, so that the trim's residual error is not spent.
+Level 8's quantizer was tried with three quarters of its channel lengths at the same gate area and the same W/L ratio between its devices (NMOS 5.475/1.279 um, PMOS 9.213/0.461 um), so that its trip sigma stays as it was. In runs of single benches by signoff sim on the schematic (delay, power, jump, bank_dc and ramp at tt, delay at ss_cold, trim at all five corners) it read 562 and 572 ps at tt against 684 and 703 ps, and the spread fell from 84.3 to 69.3 ps rms at tt and from 95.2 to 84.3 ps at ss_cold. At tt the sine gave 3.39 bits (3.33 before) and still 13 codes, the jump bench 17 wrong words of 40 (22 before), the window of level 8 read 0.507 V and the bank current 0.793 mA. Its trip moved from 0.490 to 0.486 V, and the trim bench then left level 8 0.375 LSB from the target at tt and 0.472 LSB at ss_cold (0.225 and 0.322 before), with DNL after trim of 0.19 to 0.34 LSB (0.07 to 0.11 before). Drift stayed at 0.62 to 0.97 LSB and the ramp at tt gave 16 codes in order. With the error after trim that close to its 0.5 LSB limit at the nominal sample, the eight mismatch samples could not be counted on, and their run was not finished, so the change was not kept. Level 8 needs a faster quantizer whose trip is refitted to VMID, so that the trim's residual error is not spent.
 
-Two other changes failed on the delay deck at tt. A smaller feed-forward inverter at level 8 (0.3 and 0.9 um wide at 0.25 um) read 695 ps, no faster, because its weaker drive into the latch input lost what the lower Miller capacitance gained. A 0.6 um inverter, which would widen its window on the trimmed rail, read 696 to 722 ps with the shorter quantizer, so the inverter's window and level 8's speed pull its length in opposite directions. Widening both devices of levels 12 to 15 by 1.6 at the same lengths moved their trips down by 40 to 60 mV, so their widths must be refitted to their trips before that lever can be judged.
+Two other changes failed on the delay deck at tt (schematic). A smaller feed-forward inverter at level 8 (0.3 and 0.9 um wide at 0.25 um) read 695 ps, no faster, because its weaker drive into the latch input lost what the lower Miller capacitance gained. A 0.6 um inverter, which would widen its window on the trimmed rail, read 696 to 722 ps with the shorter quantizer, so the inverter's window and level 8's speed pull its length in opposite directions. Widening both devices of levels 12 to 15 by 1.6 at the same lengths moved their trips down by 40 to 60 mV, so their widths must be refitted to their trips before that lever can be judged.
+
+Whole-converter runs three times slower at the cold ss corner
+-------------------------------------------------------------
+
+A 60 ns whole-converter transient (a shortened copy of the ramp deck, schematic) takes 84 s at ss_cold against 31 s at tt with the same number of iterations, because the matrix factor time rises from 3.9 to 55 s. It takes both the ss models and -40 C, and neither alone. `.option rshunt=1e12` brings the factor time back to 4.8 s, and 1e15 does not. Put into the project's global options it made the start-up bench stop at ss_cold (time step too small) while the loop bench gave the same margin, so the option must go into the whole-converter decks alone, each shown once to give the same figures without it. That is not done yet.
