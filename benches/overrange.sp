@@ -35,6 +35,10 @@ cd1 d1 0 10f
 cd0 d0 0 10f
 
 * the rail answers in nanoseconds, so 0.1 ns steps resolve it
+* cold leakage leaves nodes nearly floating and the sparse solver's factor
+* time grows tenfold at ss_cold; a 1 Tohm shunt on every node cures it
+.option rshunt=1e12
+
 .control
 save vin xdut.vq
 set wr_singlescale

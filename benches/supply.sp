@@ -31,6 +31,10 @@ cd2 d2 0 10f
 cd1 d1 0 10f
 cd0 d0 0 10f
 
+* cold leakage leaves nodes nearly floating and the sparse solver's factor
+* time grows tenfold at ss_cold; a 1 Tohm shunt on every node cures it
+.option rshunt=1e12
+
 .control
 save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.t8) v(xdut.vq)
 set wr_singlescale

@@ -150,12 +150,14 @@ cd0 d0 0 10f
 
 
 def preamble(title, header, netlist, top, temp):
-    # the header sets the corner's temperature, and the later .temp wins
+    # the header sets the corner's temperature, and the later .temp wins;
+    # the 1 Tohm shunt on every node keeps the sparse solver fast at cold
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
 .include "{top}"
 .temp {temp:g}
+.option rshunt=1e12
 """
 
 
