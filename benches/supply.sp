@@ -20,9 +20,9 @@ rtrim0 trim0 0 1k
 vclk clk_s 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 rclk clk_s clk 50
 
-* input: an offset set near level 8, plus a short ramp of +/- 20 mV at 1 mV a sample
+* input: an offset set near level 8, plus a short ramp of +/- 10 mV at 1 mV a sample
 voffset vin_a 0 0.49
-vramp vin_s vin_a pwl(0 -0.02 10n -0.02 90n 0.02)
+vramp vin_s vin_a pwl(0 -0.01 10n -0.01 50n 0.01)
 rvin vin_s vin 50
 
 xdut vin clk trim4 trim3 trim2 trim1 trim0 d3 d2 d1 d0 vref ibias vddh vdd 0 quatiq
@@ -55,9 +55,9 @@ foreach point 1 2 3 4 5
   dc voffset 0.35 0.65 2m
   meas dc static find v(vin) when v(xdut.t8)=v(xdut.vq)/2 cross=1
   alter voffset dc = $&static
-  alter vramp pwl = [ 0 -0.02 10n -0.02 90n 0.02 ]
+  alter vramp pwl = [ 0 -0.01 10n -0.01 50n 0.01 ]
 
-  tran 200p 92n
+  tran 1n 52n
   wrdata supply{$point}.txt v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0)
 end
 .endc

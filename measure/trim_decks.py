@@ -12,8 +12,11 @@ LSB = 0.02
 
 # short ramp about the target; the full ramp reaches 2 LSB beyond the widest
 # span measured (T1 0.304 V and T15 0.738 V at ff_hot)
-FINE_HALF = 2.5 * LSB
+# the 27 C ramp reads errors up to three times their 0.5 LSB limit, and the
+# drift ramps reach the 1.5 LSB drift limit on top of that error
+FINE_HALF = 1.5 * LSB
 FINE_STEP = 1e-3
+DRIFT_HALF = 2.5 * LSB
 # drift away from 27 C needs no finer reading than the coarse step
 DRIFT_STEP = 2e-3
 FULL_LOW = 0.260
@@ -96,14 +99,14 @@ def gated_clock(windows, vdd, period=SEARCH_PERIOD):
     return points
 
 
-def ramp_points(start_time, full, fine_step=FINE_STEP):
+def ramp_points(start_time, full, fine_step=FINE_STEP, half=FINE_HALF):
     """PWL corners of a rising ramp whose samples fall on the clock edges.
 
     The short ramp covers the target at fine_step a sample, the full ramp
     the widest span at COARSE_STEP a sample. Also returns where the samples
     to be measured begin, two clocks before the ramp.
     """
-    segments = [(VMID - FINE_HALF, VMID + FINE_HALF, fine_step)]
+    segments = [(VMID - half, VMID + half, fine_step)]
     if full:
         segments = [(FULL_LOW, FULL_HIGH, COARSE_STEP)]
 
@@ -236,8 +239,10 @@ rtrim0 trim0_d trim0 1k
 
 
 def ramp_deck(header, netlist, top, vdd, vddh, code, temp, full_ramp, record):
-    fine_step = FINE_STEP if abs(temp - 27.0) < 0.01 else DRIFT_STEP
-    points, stop, begin = ramp_points(0.0, full_ramp, fine_step)
+    if abs(temp - 27.0) < 0.01:
+        points, stop, begin = ramp_points(0.0, full_ramp)
+    else:
+        points, stop, begin = ramp_points(0.0, full_ramp, DRIFT_STEP, DRIFT_HALF)
     text = preamble(f"quatiq ramp at {temp:g} C, trim code {code}", header, netlist, top, temp)
     text += bench_sources(vdd, vddh)
     text += f"""

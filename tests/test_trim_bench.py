@@ -19,9 +19,12 @@ def ideal_codes(vin, shift):
     return np.searchsorted(levels, vin, side="right")
 
 
-def write_record(path, shift, full=False, start=0.0):
+def write_record(path, shift, full=False, start=0.0, drift=False):
     """Ideal converter on a trim ramp: word of edge n on D from edge n + 1."""
-    points, stop, begin = trim_decks.ramp_points(start, full)
+    if drift:
+        points, stop, begin = trim_decks.ramp_points(start, full, trim_decks.DRIFT_STEP, trim_decks.DRIFT_HALF)
+    else:
+        points, stop, begin = trim_decks.ramp_points(start, full)
     point_times, point_values = zip(*points)
     time = np.arange(0.0, stop, 25e-12)
     vin = np.interp(time, point_times, point_values)
@@ -72,10 +75,22 @@ def test_transition_on_target(tmp_path):
 def test_planted_shift_reads_in_drift(tmp_path, cold, hot):
     t8 = {
         27.0: t8_of(write_record(tmp_path / "r27.txt", 0.0)),
-        -40.0: t8_of(write_record(tmp_path / "rm40.txt", cold * LSB)),
-        105.0: t8_of(write_record(tmp_path / "r105.txt", hot * LSB)),
+        -40.0: t8_of(write_record(tmp_path / "rm40.txt", cold * LSB, drift=True)),
+        105.0: t8_of(write_record(tmp_path / "r105.txt", hot * LSB, drift=True)),
     }
     assert trim_bench.worst_drift(t8, 27.0) == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("shift", [1.4, -1.4])
+def test_error_within_reach_of_the_fine_ramp(tmp_path, shift):
+    t8 = t8_of(write_record(tmp_path / "r27.txt", shift * LSB))
+    assert (t8 - trim_decks.VMID) / LSB == pytest.approx(shift, abs=0.05)
+
+
+@pytest.mark.parametrize("shift", [1.7, -1.7])
+def test_error_beyond_the_fine_ramp_fails(tmp_path, shift):
+    with pytest.raises(MeasureError):
+        t8_of(write_record(tmp_path / "r27.txt", shift * LSB))
 
 
 def test_full_ramp_span_and_dnl(tmp_path):
@@ -152,6 +167,13 @@ def test_fine_ramp_step_on_clock_edges():
     steps = np.diff(np.interp(edges, times, values))
     rising = steps[steps > 0]
     assert np.allclose(rising, trim_decks.FINE_STEP, atol=1e-9)
+    assert values[0] == pytest.approx(trim_decks.VMID - 1.5 * LSB)
+    assert values[-1] == pytest.approx(trim_decks.VMID + 1.5 * LSB)
+
+
+def test_drift_ramp_reaches_further():
+    points, _, _ = trim_decks.ramp_points(0.0, False, trim_decks.DRIFT_STEP, trim_decks.DRIFT_HALF)
+    times, values = zip(*points)
     assert values[0] == pytest.approx(trim_decks.VMID - 2.5 * LSB)
     assert values[-1] == pytest.approx(trim_decks.VMID + 2.5 * LSB)
 
