@@ -207,4 +207,9 @@ Two other changes failed on the delay deck at tt (schematic). A smaller feed-for
 Whole-converter runs three times slower at the cold ss corner
 -------------------------------------------------------------
 
-A 60 ns whole-converter transient (a shortened copy of the ramp deck, schematic) takes 84 s at ss_cold against 31 s at tt with the same number of iterations, because the matrix factor time rises from 3.9 to 55 s. It takes both the ss models and -40 C, and neither alone. `.option rshunt=1e12` brings the factor time back to 4.8 s, and 1e15 does not. Put into the project's global options it made the start-up bench stop at ss_cold (time step too small) while the loop bench gave the same margin, so the option must go into the whole-converter decks alone, each shown once to give the same figures without it. That is not done yet.
+A 60 ns whole-converter transient (a shortened copy of the ramp deck, schematic) takes 84 s at ss_cold against 31 s at tt with the same number of iterations, because the matrix factor time rises from 3.9 to 55 s. It takes both the ss models and -40 C, and neither alone. `.option rshunt=1e12` brings the factor time back to 4.8 s, and 1e15 does not. Put into the project's global options it made the start-up bench stop at ss_cold (time step too small) while the loop bench gave the same margin, so the option now goes into the whole-converter decks alone (ramp, supply, power, jump, clock-rate, over-range, supply-step and the trim decks). With it, `signoff sim` gave the ramp at ss_cold in 7.2 CPU minutes against 24.7 in the sign-off run of commit 46d90c8, with 16 codes and no reversal as before, and the trim bench at ss_cold in 18.1 against 27.3 CPU minutes, with the same error (0.3224 LSB), drift (0.6745 LSB), DNL (0.0782 LSB) and window (0.1767 V) to the last digit printed.
+
+Clock-rate bench stopped at ss_cold with a 2 ns step
+----------------------------------------------------
+
+With the shunt option in place, the 25 MHz half of the clock-rate bench was tried at a 2 ns step instead of 0.5 ns to save time points between its clock edges. At ss_cold it stopped with a time step too small at node vddh on the first clock edge (41 ns), so the bench keeps 0.5 ns. A sine for the search's own 25 MHz clock in the trim bench, which sets no breakpoints, took 7466 time points against 7871 for the pulse at tt, so the search's idle time points are not set by that clock's edges, and the pulse was kept.

@@ -112,9 +112,10 @@ Each bench sets its time step from what it must resolve, and the clock edges set
 | ramp | 200 ps | 20 ps | the code of all 73 samples of the first 150 ns was the same, and T1 to T9 moved by at most 0.35 mV |
 | trim (search) | 2 ns | 0.5 ns | the same code (15) at ff_hot, with VQ within 0.03 mV at every sampled edge |
 | delay | 5 ps | 2 ps | spread 96.26 against 96.30 ps |
+| supply | 1 ns | 200 ps | at tt on commit 802cc55 the 7-to-8 transition at each of the five supply points moved by at most 0.04 mV, and the shift read 0.0059 against 0.0039 LSB |
 | ripple | 50 points a sine period | 30 points | the coarser step read 4.100 against 4.098 mV at tt but stopped the solver at sf_cold, so 50 points are kept |
 
-The supply bench (200 ps), the sine bench (100 ps) and the jump bench (100 ps) have not been compared against a finer step yet.
+The sine bench (100 ps) and the jump bench (100 ps) have not been compared against a finer step yet.
 
 ### CPU time
 
