@@ -208,3 +208,26 @@ Whole-converter runs three times slower at the cold ss corner
 -------------------------------------------------------------
 
 A 60 ns whole-converter transient (a shortened copy of the ramp deck, schematic) takes 84 s at ss_cold against 31 s at tt with the same number of iterations, because the matrix factor time rises from 3.9 to 55 s. It takes both the ss models and -40 C, and neither alone. `.option rshunt=1e12` brings the factor time back to 4.8 s, and 1e15 does not. Put into the project's global options it made the start-up bench stop at ss_cold (time step too small) while the loop bench gave the same margin, so the option must go into the whole-converter decks alone, each shown once to give the same figures without it. That is not done yet.
+
+
+Wide single-finger PMOS reads a higher threshold
+------------------------------------------------
+
+Widening both devices of levels 13 to 15 moved their trips down by tens of millivolts, and widening their PMOS further moved them down again. In the models a single-finger sg13_lv_pmos at 0.2 um reads a threshold of 0.391 to 0.393 V up to 14 um but 0.460 V at 21 um and 0.553 V at 30 um (tt, 0.47 V of gate drive), so a 21 um device carries less current than a 14 um one. Split into fingers of 7 um or less, the same total width gives 0.391 V and a current in proportion to its width. Every quantizer PMOS above 14 um is therefore drawn with fingers (levels 13 to 15 have 3, 4 and 6).
+
+Equalised quantizer delays still spread by 25 ps
+------------------------------------------------
+
+The third change for the per-level delay spread equalised the levels' delays instead of speeding up level 8 alone. Level 8 kept the channel lengths of the second attempt at the same gate area (NMOS 5.344/1.310 um, PMOS 9.213/0.461 um), with the NMOS width refitted so that its trip (0.4895 V) is that of the first cut, which the trim's residual error needs. Levels 1 to 6, 10 and 11 have lower W/L at the same gate area, which slows them toward level 8 and lowers the bank current. Levels 13 to 15 are wider (1.1, 1.6 and 2.5 times their area), because their PMOS works near 80 mV of overdrive at the trip and their rise is slow. Levels 7, 9 and 10 kept their quantizers and got longer feed-forward inverters (0.7, 0.65 and 0.5 um), since a longer quantizer there moved their cold trips away from level 8 and put the ss_cold DNL at 0.28 LSB. The inverters of levels 1 to 4 have a narrower PMOS and those of levels 11 to 15 a narrower NMOS, which moves each inverter's threshold against the rise-fall skew of its quantizer. Every changed level was refitted to its trip at tt.
+
+The delay bench then read a spread of 24.76 ps rms at tt and 31.33 ps at ss_cold (84.25 and 95.22 ps before). The rest is the skew between rise and fall at the ends of the span, up to 40 ps at level 15, because the weak device of each end level sits near weak inversion at its trip and cannot be balanced by sizing. The sine bench met the ENOB row with 3.72 bits at tt and 3.69 bits at ss_cold (3.33 and 3.20 before), at 7.03 mW at tt, but still gave 13 and 12 codes. The jump bench read 22, 17, 11, 18 and 17 wrong words of 40 at tt, ss_cold, ff_hot, sf_cold and fs_cold (22, 12, 17, 8 and 11 before). At ss_cold levels 2 and 3 stay on and levels 13 and 14 stay off in the sample after a full-scale move that leaves the input 4 to 27 mV from their trips, and the slower low levels answer such small overdrives later than before (the mean delay rose from 500 to 536 ps at tt). The bank current fell from 0.779 to 0.646 mA. DNL stayed within 0.17 LSB at every corner and within 0.44 LSB in eight mismatch samples at ss_cold, and the ramp gave 16 codes in order at tt and ss_cold. The change is kept for the ENOB row and the spread, and the spread, code and word rows stay pending.
+
+Level 8's feed-forward inverter cannot have both window and speed
+------------------------------------------------------------------
+
+The window of level 8's feed-forward inverter on the trimmed rail was computed from an operating point (VQ less both thresholds, input at VMID) at 1.09 V for ss_cold (code 15) and 1.043 V for sf_cold (code 11), which reproduces the trim bench's 0.177 and 0.230 V for the 0.25 um inverter. With 0.8 um channels it reads 0.299 and 0.351 V, and with 1.0 um channels 0.312 and 0.364 V, because the PMOS threshold falls little with length (0.468 V at 0.25 um, 0.431 V at 1.0 um, ss_cold). In the delay bench at tt level 8 then took 830 and 778 ps with 0.8 um and 933 and 858 ps with 1.0 um, against 571 and 577 ps, and the spread rose to 71.5 and 93.6 ps rms. A 2 um NMOS with a 0.4 um PMOS (0.320 and 0.368 V) took 774 and 918 ps. Neither inverter was kept.
+
+End dummies do not flatten the input capacitance
+------------------------------------------------
+
+The input capacitance of the bank peaks where each quantizer is near its trip (its Miller part), so it falls outside the span, and at the cold corners the span covers only about VMID +/- 95 mV of the VMID +/- 160 mV over which its variation is read. One dummy quantizer at each end, continuing the ladder (NMOS 19.2/0.52 um and PMOS 3.87/0.293 um below, NMOS 2.83/0.922 um and PMOS 58/0.2 um in 8 fingers above, outputs unused), read a variation of 606 fF at tt and 1214 fF at ss_cold against 591 and 1091 fF without them, and drew 65 uA more at tt. Dummies of half that size read 570 and 1147 fF. The dummies' own peaks follow the span inward at the cold corners and raise the highest value as much as the lowest, so neither was kept.
