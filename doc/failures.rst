@@ -231,3 +231,8 @@ End dummies do not flatten the input capacitance
 ------------------------------------------------
 
 The input capacitance of the bank peaks where each quantizer is near its trip (its Miller part), so it falls outside the span, and at the cold corners the span covers only about VMID +/- 95 mV of the VMID +/- 160 mV over which its variation is read. One dummy quantizer at each end, continuing the ladder (NMOS 19.2/0.52 um and PMOS 3.87/0.293 um below, NMOS 2.83/0.922 um and PMOS 58/0.2 um in 8 fingers above, outputs unused), read a variation of 606 fF at tt and 1214 fF at ss_cold against 591 and 1091 fF without them, and drew 65 uA more at tt. Dummies of half that size read 570 and 1147 fF. The dummies' own peaks follow the span inward at the cold corners and raise the highest value as much as the lowest, so neither was kept.
+
+Latch bench at a 20 ps step
+---------------------------
+
+The latch bench takes 0.3 to 0.5 CPU minutes a run against its 0.1, almost all in its two 6.9 ns transients at a 5 ps step. At a 20 ps step it took 0.23 and 0.31 minutes at tt and ss_cold, but the peak of the precharged nodes above VDD read 0.147 V instead of 0.176 V at tt, and the decision time at ss_cold 0.450 ns instead of 0.429 ns, because the coarser step misses the peaks and shifts the interpolated crossings. The bench keeps its 5 ps step.
