@@ -218,9 +218,9 @@ Widening both devices of levels 13 to 15 moved their trips down by tens of milli
 Equalised quantizer delays still spread by 25 ps
 ------------------------------------------------
 
-The third change for the per-level delay spread equalised the levels' delays instead of speeding up level 8 alone. Level 8 kept the channel lengths of the second attempt at the same gate area (NMOS 5.344/1.310 um, PMOS 9.213/0.461 um), with the NMOS width refitted so that its trip (0.4895 V) is that of the first cut, which the trim's residual error needs. Levels 1 to 6, 10 and 11 have lower W/L at the same gate area, which slows them toward level 8 and lowers the bank current. Levels 13 to 15 are wider (1.1, 1.6 and 2.5 times their area), because their PMOS works near 80 mV of overdrive at the trip and their rise is slow. Levels 7, 9 and 10 kept their quantizers and got longer feed-forward inverters (0.7, 0.65 and 0.5 um), since a longer quantizer there moved their cold trips away from level 8 and put the ss_cold DNL at 0.28 LSB. The inverters of levels 1 to 4 have a narrower PMOS and those of levels 11 to 15 a narrower NMOS, which moves each inverter's threshold against the rise-fall skew of its quantizer. Every changed level was refitted to its trip at tt.
+The third change for the per-level delay spread equalised the levels' delays instead of speeding up level 8 alone. Level 8 kept the channel lengths of the second attempt at the same gate area (NMOS 5.344/1.310 um, PMOS 9.213/0.461 um), with the NMOS width refitted so that its trip (0.4895 V) is that of the previous bank, which the trim's residual error needs. This change alone read 69.7 ps at tt and 84.6 ps at ss_cold, 0.799 mA of bank current and 21 wrong words of 40 at tt. Levels 1 to 6, 10 and 11 have lower W/L at the same gate area, which slows them toward level 8 and lowers the bank current. Levels 13 to 15 are wider (1.1, 1.6 and 2.5 times their area), because their PMOS works near 80 mV of overdrive at the trip and their rise is slow. Levels 7, 9 and 10 kept their quantizers and got longer feed-forward inverters (0.7, 0.65 and 0.5 um), since a longer quantizer there moved their cold trips away from level 8 and put the ss_cold DNL at 0.28 LSB. The inverters of levels 1 to 4 have a narrower PMOS and those of levels 11 to 15 a narrower NMOS, which moves each inverter's threshold against the rise-fall skew of its quantizer. Every changed level was refitted to its trip at tt.
 
-The delay bench then read a spread of 24.76 ps rms at tt and 31.33 ps at ss_cold (84.25 and 95.22 ps before). The rest is the skew between rise and fall at the ends of the span, up to 40 ps at level 15, because the weak device of each end level sits near weak inversion at its trip and cannot be balanced by sizing. The sine bench met the ENOB row with 3.72 bits at tt and 3.69 bits at ss_cold (3.33 and 3.20 before), at 7.03 mW at tt, but still gave 13 and 12 codes. The jump bench read 22, 17, 11, 18 and 17 wrong words of 40 at tt, ss_cold, ff_hot, sf_cold and fs_cold (22, 12, 17, 8 and 11 before). At ss_cold levels 2 and 3 stay on and levels 13 and 14 stay off in the sample after a full-scale move that leaves the input 4 to 27 mV from their trips, and the slower low levels answer such small overdrives later than before (the mean delay rose from 500 to 536 ps at tt). The bank current fell from 0.779 to 0.646 mA. DNL stayed within 0.17 LSB at every corner and within 0.44 LSB in eight mismatch samples at ss_cold, and the ramp gave 16 codes in order at tt and ss_cold. The change is kept for the ENOB row and the spread, and the spread, code and word rows stay pending.
+The delay bench then read a spread of 24.76 ps rms at tt and 31.33 ps at ss_cold (84.25 and 95.22 ps before). The rest is the skew between rise and fall at the ends of the span, up to 40 ps at level 15, because the weak device of each end level sits near weak inversion at its trip and cannot be balanced by sizing. The sine bench met the ENOB row with 3.72 bits at tt and 3.69 bits at ss_cold (3.33 and 3.20 before), at 7.03 mW at tt, but still gave 13 and 12 codes. The jump bench read 22, 17, 11, 18 and 17 wrong words of 40 at tt, ss_cold, ff_hot, sf_cold and fs_cold (22, 12, 17, 8 and 11 before). At ss_cold levels 2 and 3 stay on and levels 13 and 14 stay off in the sample after a full-scale move that leaves the input 4 to 27 mV from their trips, and the slower low levels answer such small overdrives later than before (the mean delay rose from 500 to 536 ps at tt). The bank current fell from 0.779 to 0.646 mA. On a fixed 1.10 V rail at tt, level 8's trip moves by -5.2 and +15.1 mV at -40 and 105 C (-4.9 and +14.5 mV before), and no other level's shift changed by more than 1.6 mV. DNL stayed within 0.17 LSB at every corner and within 0.44 LSB in eight mismatch samples at ss_cold, and the ramp gave 16 codes in order at tt and ss_cold. The change is kept for the ENOB row and the spread, and the spread, code and word rows stay pending.
 
 Level 8's feed-forward inverter cannot have both window and speed
 ------------------------------------------------------------------
