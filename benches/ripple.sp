@@ -70,6 +70,12 @@ cw_t1 t1 0 6f
 * test current into the rail for its impedance
 iz 0 vq dc 0 ac 0
 
+* At sf_cold with VIN below the span the operating point otherwise fails and
+* becomes a transient one, which leaves the shunt's held references tens of
+* millivolts off and read the rail 36 ohm instead of 11.5. A 1 Tohm shunt on
+* every node lets it converge.
+.option rshunt=1e12
+
 * Rail impedance at the least and the largest bank current, then VQ with VIN
 * held at VMID as the reference, then each sine after 0.5 us for the rail to
 * take up its mean load, two periods at 50 points a period. At 30 points a

@@ -20,13 +20,13 @@ xrb2 bot1 bot2 VSS rppd w=2u l=50u m=1 b=0 $ equal units for the ratio
 xrb3 bot2 bot3 VSS rppd w=2u l=50u m=1 b=0 $ equal units for the ratio
 xrb4 bot3 VSS VSS rppd w=2u l=50u m=1 b=0 $ equal units for the ratio
 
-* rail decoupling, half of it through a damping resistor
-xrd VQ damp VSS rppd w=50u l=0.5u m=1 b=0 $ about 4 ohm, damps the shunt loop near 150 MHz
+* rail decoupling, 70 pF of it through a damping resistor
+xrd VQ damp VSS rppd w=33u l=0.5u m=1 b=0 $ about 6 ohm, damps the shunt loop near 200 MHz
 xcq1 VQ VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
 xcq2 VQ VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
 xcq3 VQ VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
-xcq4 VQ VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
-xcq5 VQ VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
+xcq4 damp VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
+xcq5 damp VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
 xcq6 damp VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
 xcq7 damp VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
 xcq8 damp VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
