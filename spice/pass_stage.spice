@@ -21,7 +21,7 @@ xrb3 bot2 bot3 VSS rppd w=2u l=50u m=1 b=0 $ equal units for the ratio
 xrb4 bot3 VSS VSS rppd w=2u l=50u m=1 b=0 $ equal units for the ratio
 
 * rail decoupling, 70 pF of it through a damping resistor
-xrd VQ damp VSS rppd w=33u l=0.5u m=1 b=0 $ about 6 ohm, damps the shunt loop near 200 MHz
+xrd VQ damp VSS rppd w=28u l=0.5u m=1 b=0 $ about 7 ohm, damps the shunt loop near 200 MHz
 xcq1 VQ VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
 xcq2 VQ VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
 xcq3 VQ VSS cap_cmim w=81.6u l=81.6u m=1 $ one of ten, 100 pF in all
