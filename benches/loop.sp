@@ -32,6 +32,10 @@ cd2 d2 0 10f
 cd1 d1 0 10f
 cd0 d0 0 10f
 
+* cold leakage leaves nodes nearly floating and the sparse solver's factor
+* time grows tenfold at ss_cold; a 1 Tohm shunt on every node cures it
+.option rshunt=1e12
+
 * VIN at T1 - 180 mV, VMID and T15 + 180 mV. The main loop is opened in the
 * vfb net, the local loop in the shunt's sense line, each by a voltage and a
 * current injection.

@@ -208,3 +208,33 @@ Whole-converter runs three times slower at the cold ss corner
 -------------------------------------------------------------
 
 A 60 ns whole-converter transient (a shortened copy of the ramp deck, schematic) takes 84 s at ss_cold against 31 s at tt with the same number of iterations, because the matrix factor time rises from 3.9 to 55 s. It takes both the ss models and -40 C, and neither alone. `.option rshunt=1e12` brings the factor time back to 4.8 s, and 1e15 does not. Put into the project's global options it made the start-up bench stop at ss_cold (time step too small) while the loop bench gave the same margin, so the option must go into the whole-converter decks alone, each shown once to give the same figures without it. That is not done yet.
+
+Sense node coupled into the sink gate
+-------------------------------------
+
+The sink's gate (vcd) was held only by its 1u/1u diode at 10 uA, about 8 kohm. Through the sink's drain overlap the sense node x moved vcd, and above about 60 MHz the sink loaded x with about 0.6 mS, three times the conductance of the 5 kohm load, so the local gain fell where the rail capacitance hands over. The rail read 12.6 ohm at 77 MHz at tt. A 0.94 pF capacitor on vcd alone brought the peak to 10.5 ohm at tt (AC run of a copy of the ripple deck, schematic), and the rail keeps it.
+
+Rail impedance read on a transient operating point
+--------------------------------------------------
+
+The 36.1 ohm that the sign-off run of commit 46d90c8 read at sf_cold came from the sweep with VIN below the span. Its operating point failed (gmin and source stepping), and ngspice silently took a transient one, which left the shunt's 1 Mohm held references (vb, g) about 40 mV from their dc values and the sense cascode in triode. With `.option rshunt=1e12` in the ripple deck the operating point converges, and the same rail reads 11.5 ohm at sf_cold. At tt the option moves the figures by less than 0.1% (12.597 against 12.596 ohm, 4.096 against 4.092 mV), and at sf_cold the ripple stays at 4.01 mV.
+
+Sense devices in triode at ff_hot
+---------------------------------
+
+With the sense device widened to 240u and the sink gate held, the rail read 7.2 ohm at tt and 6.1 ohm at ss_cold but 9.4 ohm at ff_hot (ripple bench, schematic). The sink mirror (a 1u diode against 12u fingers) gives 12% less current at ff_hot than at ss_cold, so x sat at 0.74 V at ff_hot against 0.47 V at ss_cold, and with the cascode gate 0.32 V below the sense gate both the sense device and its cascode were in triode there. A 2u diode brings x to 0.34 to 0.64 V over the corners, and the cascode gate now sits 0.38 V below the sense gate, which leaves both devices saturated at ff_hot.
+
+Self-biased sink made the main loop gain peak
+---------------------------------------------
+
+A sink whose gate is fed from x through a 4 Mohm and 16 pF low-pass holds x at the sink's own gate voltage at every corner and lets the sense gain rise to the output resistances above about 30 kHz. With a 5 kohm load beside it the rail read 7.0 ohm at tt, 6.6 to 6.7 ohm at the cold corners and 8.2 ohm at ff_hot, and from 1 to 30 MHz as little as 3.4 ohm without the load (AC runs of a copy of the ripple deck, schematic). The low-pass adds a third zero at low frequency to the shunt path, beside the held sense reference and the coupling capacitor, and the main loop gain then peaks near 10 to 20 kHz above its dc value with its phase past -90 deg, which the loop bench rejects as a wrong sign at VMID at tt and sf_cold. A sink with only a small self-biased part still peaked 0.5 dB above dc. The 1900 um bias resistor, taken in one piece, also put about 40 fF of its own capacitance on x. The change was not kept. It needs its low-pass well below 1 kHz, which takes far more resistor and capacitor area than the rail has.
+
+Ripple above 2 mV with the faster shunt
+---------------------------------------
+
+The second shunt (240u sense device, sink gate held, 70 pF of the rail behind 6 ohm) read 2.50 mV at tt and 3.34 mV at ff_hot, worst for the 50 MHz sine. The third (the present rail, with a 90u shunt at 0.72 mA, the matched sink mirror and 7 ohm of damping) holds the rail at 6.2 to 7.9 ohm from 0.1 to 500 MHz at every corner but still reads 2.19 to 2.96 mV, worst for the 250 MHz sine at four corners and for the 50 MHz sine at ff_hot (ripple bench at five corners, schematic). Near 250 MHz the rail is held by its 100 pF alone, 6 to 7 ohm with the damping that the shunt loop needs, and from 1 to 50 MHz the shunt reaches 5 to 6 ohm within the power plan, while the bank's current swings by about 0.4 mA. The row needs about 4 ohm up to 500 MHz, so it stays pending.
+
+Loop bench slow at the cold corners
+-----------------------------------
+
+The loop bench took 273 CPU seconds at ss_cold against 61 at tt, for the same sparse-solver reason as the whole-converter decks. With `.option rshunt=1e12` it read the same margins (70.553 deg at ss_cold, 67.010 deg at tt) and took 94 seconds at ss_cold, so the loop deck now carries the option as well.
