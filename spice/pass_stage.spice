@@ -7,7 +7,7 @@ xmp VQ GATE VDDH VDDH sg13_hv_pmos w=400u l=0.5u ng=20 m=1 $ 1.3 mA at 1 V, gm f
 * Compensation returned to VDDH, so the pass gate follows a supply step and
 * the pass current holds. The shunt keeps the rail pole near 100 MHz at any
 * bank current, which the Miller connection to VQ did before.
-xcc GATE comp cap_cmim w=36.5u l=36.5u m=1 $ 2 pF, unity gain near 0.4 MHz with the shunt holding VQ
+xcc GATE comp cap_cmim w=36.5u l=36.5u m=1 $ 2 pF, unity gain near 0.3 MHz with the shunt holding VQ
 xrz comp VDDH VSS rppd w=2u l=30u m=1 b=0 $ 4 kohm, zero near 20 MHz
 
 * feedback divider, VFB = VQ/2

@@ -19,12 +19,12 @@ xrbc vrc vbc VSS rppd w=0.5u l=1900u m=1 b=0 $ 1 Mohm with xcbc
 xcbc vbc VSS cap_cmim w=30u l=30u m=1 $ 1.35 pF
 
 * common-gate sense amplifier, cascoded for gain
-xma y vb SENSE SENSE sg13_lv_pmos w=240u l=0.13u ng=24 m=1 $ 0.47 mA near weak inversion, gm 7.9 mS sets the loop gain
+xma y vb SENSE SENSE sg13_lv_pmos w=240u l=0.13u ng=24 m=1 $ 0.48 mA near weak inversion, gm 8 mS sets the loop gain
 xma2 x vbc y SENSE sg13_lv_pmos w=60u l=0.13u ng=6 m=1 $ quarter width, keeps the drain node light
 xmd vcd vcd VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1 $ sink diode, 2u so that its width effect tracks the 12u sink fingers
 * Hold the sink gate at ac. Through the drain overlap of xmc, x otherwise moves vcd, and
 * above 60 MHz the sink then shunts x with about 0.6 mS, three times the load resistor.
-xcd vcd VSS cap_cmim w=25u l=25u m=1 $ 0.94 pF, vcd pole near 15 kHz
+xcd vcd VSS cap_cmim w=25u l=25u m=1 $ 0.94 pF, vcd pole near 20 kHz
 xmc x vcd VSS VSS sg13_lv_nmos w=48u l=1u ng=4 m=1 $ takes 73 to 86% of the sense current, long for output resistance
 xrx x VSS VSS rppd w=1u l=20u m=1 b=0 $ 5 kohm load sets the gain, x at 0.34 to 0.64 V over the corners
 xcc x g cap_cmim w=35u l=35u m=1 $ 1.8 pF, ten times the shunt gate
