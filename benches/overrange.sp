@@ -38,6 +38,8 @@ cd0 d0 0 10f
 * cold leakage leaves nodes nearly floating and the sparse solver's factor
 * time grows tenfold at ss_cold; a 1 Tohm shunt on every node cures it
 .option rshunt=1e12
+* the operating point is lost at sf_cold without a hint for the rail
+.nodeset v(xdut.vq)=1.1
 
 .control
 save vin xdut.vq

@@ -133,7 +133,8 @@ alterparam bit2 = 1
 alterparam bit1 = 1
 alterparam bit0 = 1
 reset
-tran 10n 8u 0 10n
+* the highest code stalls the solver at tt near 0.53 us with 10 ns steps
+tran 4n 8u 0 4n
 wrdata startup_code31.txt v(vddh) v(vdd) v(vref) i(vbias) v(vq) v(vtap)
 .endc
 .end

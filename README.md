@@ -25,7 +25,7 @@ quatiq is a 4-bit, 500 MS/s flash ADC hard macro on IHP SG13G2 for the AGC and s
                         +---------------------------------------+
 ```
 
-The rail has two loops. The OTA and the sg13_hv pass device set VQ at DC to twice the trim tap (VFB = VQ/2), with a main-loop unity gain of about 0.4 MHz. The rail shunt holds VQ at signal speed: a common-gate PMOS sense stage on VQ drives, through a coupling capacitor, an NMOS shunt that carries about 0.6 mA at mid-scale, so the bank's current swing with the input is taken from the shunt rather than from the rail capacitance. Its own references are held by 1 Mohm filters, so the OTA alone sets the DC level. The pass stage's compensation capacitor returns to VDDH, so the pass gate follows a supply step.
+The rail has two loops. The OTA and the sg13_hv pass device set VQ at DC to twice the trim tap (VFB = VQ/2), with a main-loop unity gain of about 0.4 MHz. The rail shunt holds VQ at signal speed: a common-gate PMOS sense stage on VQ drives, through a coupling capacitor, an NMOS shunt that carries about 0.7 mA at mid-scale, so the bank's current swing with the input is taken from the shunt rather than from the rail capacitance. Its own references are held by 1 Mohm filters, so the OTA alone sets the DC level. The pass stage's compensation capacitor returns to VDDH, so the pass gate follows a supply step.
 
 Each latch output is replaced by the majority of itself and its two neighbours before the top of the thermometer code is found, so any single bubble decodes within 1 LSB of the clean code.
 
@@ -114,8 +114,16 @@ Each bench sets its time step from what it must resolve, and the clock edges set
 | delay | 5 ps | 2 ps | spread 96.26 against 96.30 ps |
 | supply | 1 ns | 200 ps | at tt on commit 802cc55 the 7-to-8 transition at each of the five supply points moved by at most 0.04 mV, and the shift read 0.0059 against 0.0039 LSB |
 | ripple | 50 points a sine period | 30 points | the coarser step read 4.100 against 4.098 mV at tt but stopped the solver at sf_cold, so 50 points are kept |
+| ripple (third shunt) | 50 points a sine period | 100 points | at tt on commit 7b459ec's rail, 2.3935 against 2.3965 mV and 6.7874 ohm both |
+| over-range step | 0.1 ns | 0.05 ns | at tt on commit 7b459ec's rail, 4.827 against 4.784 mV |
+| supply step | 0.1 ns | 0.05 ns | at tt on commit 7b459ec's rail, 3.216 against 3.206 mV |
+| start-up | as set in the deck | every step limit halved | at tt on commit 7b459ec's rail, peak 1.2895 V both, settled in 2.6889 against 2.6886 us |
+| loop | 10 points a decade | 20 points | at tt on commit 7b459ec's rail, 67.010 against 67.031 deg |
+| sine (power) | 100 ps | 50 ps | at tt on the equalised bank (commit 24a6ed8), 3.720 against 3.734 bits, 13 codes both, 7.0324 against 7.0328 mW |
+| jump | 100 ps | 50 ps | at tt on the equalised bank, the same 22 wrong words on the same samples, logic settled 0.775 against 0.735 ns |
+| delay (equalised bank) | 5 ps | 2 ps | at ss_cold, spread 31.33 against 31.35 ps |
+| latch | 5 ps | 20 ps | the coarser step read the node peak 0.147 V instead of 0.176 V at tt and the decision 0.450 instead of 0.429 ns at ss_cold, so 5 ps is kept |
 
-The sine bench (100 ps) and the jump bench (100 ps) have not been compared against a finer step yet.
 
 ### CPU time
 
