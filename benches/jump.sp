@@ -52,6 +52,8 @@ cd0 d0 0 10f
 * cold leakage leaves nodes nearly floating and the sparse solver's factor
 * time grows tenfold at ss_cold; a 1 Tohm shunt on every node cures it
 .option rshunt=1e12
+* the operating point is lost at sf_cold without a hint for the rail
+.nodeset v(xdut.vq)=1.1
 
 .control
 save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.vq) v(xdut.xenc.w3) v(xdut.xenc.w2) v(xdut.xenc.w1) v(xdut.xenc.w0)

@@ -271,10 +271,10 @@ Loop bench slow at the cold corners
 
 The loop bench took 273 CPU seconds at ss_cold against 61 at tt, for the same sparse-solver reason as the whole-converter decks. With `.option rshunt=1e12` it read the same margins (70.553 deg at ss_cold, 67.010 deg at tt) and took 94 seconds at ss_cold, so the loop deck now carries the option as well.
 
-Over-range bench lost its operating point at sf_cold
-----------------------------------------------------
+Over-range and jump benches lost their operating point at sf_cold
+-----------------------------------------------------------------
 
-With the equalised bank and the third rail together, the over-range bench stopped at sf_cold in the sign-off run of commit 9872b98 (transient operating point failed, time step too small), though each part alone had run there. A `.nodeset` of 1.1 V on VQ lets the operating point converge, and `signoff sim` then read 4.49 mV at sf_cold and the same figures as that run at the other corners (4.53 mV at tt, 5.84 mV at ff_hot). Without the 1 Tohm shunt it also converged, at 4.49 mV.
+With the equalised bank and the third rail together, the over-range bench stopped at sf_cold in the sign-off run of commit 9872b98 (transient operating point failed, time step too small), though each part alone had run there. A `.nodeset` of 1.1 V on VQ lets the operating point converge, and `signoff sim` then read 4.49 mV at sf_cold and the same figures as that run at the other corners (4.53 mV at tt, 5.84 mV at ff_hot). Without the 1 Tohm shunt it also converged, at 4.49 mV. The jump bench had stopped there in the same way, and with the same hint it read 18 wrong words of 40 at sf_cold and the same 22 at tt.
 
 Start-up stalled at the highest code
 ------------------------------------
