@@ -1,7 +1,7 @@
 Range crossings
 ===============
 
-The sign-off corners put slow transistors with cold and low supplies and fast ones with hot and high supplies, and move the passives with the transistors. `make crossings` runs each block's shortest bench once at the crossings that the ranges also allow, with the configuration benches/crossings.toml. It is not part of CI. The figures below come from one run of it on the schematic of commit 46d90c8 (the circuits of the sign-off run that the README names). Every row was met, so nothing was mended or added.
+The sign-off corners put slow transistors with cold and low supplies and fast ones with hot and high supplies, and move the passives with the transistors. `make crossings` runs each block's shortest bench once at the crossings that the ranges also allow, with the configuration benches/crossings.toml. It is not part of CI. The figures below come from one run of it on the schematic of commit 46d90c8. Every row was met, so nothing was mended or added. The equalised bank and the third rail shunt came later and have not been run through the crossings.
 
 .. list-table::
    :header-rows: 1

@@ -29,7 +29,7 @@ Operating conditions
 Transfer
 --------
 
-Transition k lies at VMID + (k - 8) LSB at tt after trim, with LSB = 20 mV. The span follows the quantizers' conduction window and therefore process and temperature. Full scale at a corner is the converter's own, 16/14 (T15 - T1), and the receiver's gain loop sets the input to it. The ramp bench at 4 mV a sample read T15 - T1 as 14.2 LSB at tt, 9.4 at ss_cold, 20.0 at ff_hot, 11.6 at sf_cold and 11.4 at fs_cold (sign-off run of commit 46d90c8, schematic, rising half, code 16, with the rail moving as described in the README).
+Transition k lies at VMID + (k - 8) LSB at tt after trim, with LSB = 20 mV. The span follows the quantizers' conduction window and therefore process and temperature. Full scale at a corner is the converter's own, 16/14 (T15 - T1), and the receiver's gain loop sets the input to it. The ramp bench at 4 mV a sample read T15 - T1 as 14.0 LSB at tt, 9.2 at ss_cold, 19.6 at ff_hot, 11.6 at sf_cold and 11.4 at fs_cold (sign-off run of commit 184403c, schematic, rising half, code 16, with the rail moving as described in the README).
 
 Production trim
 ---------------

@@ -21,13 +21,13 @@ First review
      - blocker
      - Full scale at a corner is the converter's own, 16/14 (T15 - T1). The span is a datasheet figure. The ramp covers VMID +/- 260 mV. Long quantizer channels keep W at least 0.5 V at tt.
      - ramp bench at five corners; bank_window row; span figures of the trim bench
-     - closed for the ramp: 16 codes and no reversal at all five corners, T1 to T15 spanning 9.4 LSB at ss_cold to 20.0 LSB at ff_hot (sign-off run of commit 46d90c8, schematic). The window after trim at the cold corners is still open (bank_window_trimmed, pending)
+     - closed for the ramp: 16 codes and no reversal at all five corners, T1 to T15 spanning 9.2 LSB at ss_cold to 19.6 LSB at ff_hot (sign-off run of commit 184403c, schematic). The window after trim at the cold corners is still open (bank_window_trimmed, pending)
    * - DR2
      - At sf_cold and ss_cold the mid-rail tap is near 0.47 V, and a short-channel NMOS input pair has no overdrive against a 0 V input, so the latch keeps its last state. A rising ramp hides this.
      - blocker
      - The latch input pair keeps at least 0.15 V of overdrive at the lowest tap. The ramp is a triangle and codes and reversals are counted in both halves.
      - latch bench (latch_resolve row) and ramp bench at five corners
-     - closed: latch decision 0.14 to 0.43 ns at the five corners on the lowest and the highest trim rail, and no reversal in either half of the ramp (sign-off run of commit 46d90c8, schematic)
+     - closed: latch decision 0.14 to 0.43 ns at the five corners on the lowest and the highest trim rail, and no reversal in either half of the ramp (sign-off run of commit 184403c, schematic)
    * - DR3
      - An ideal 4-bit quantizer with a -1 dBFS sine reads 3.90 bits by IEEE 1241, not 4.0, which left too little error budget.
      - major
@@ -39,19 +39,19 @@ First review
      - blocker
      - A start-up pull-up in the OTA holds the pass gate at VDDH until the bias current flows and VDDH has the OTA's headroom.
      - startup bench (startup_peak, startup_settle and startup_nobias rows)
-     - closed: peak 1.28 to 1.29 V, settled in 2.0 to 2.3 us, VQ at most 3.4 mV with IBIAS absent, five corners and codes 0, 16 and 31, with the rail shunt in place (sign-off run of commit 46d90c8, schematic)
+     - closed: peak 1.284 to 1.296 V, settled in 2.4 to 2.9 us, VQ at most 3.4 mV with IBIAS absent, five corners and codes 0, 16 and 31, with the rail shunt in place (sign-off run of commit 184403c, schematic)
    * - DR5
      - With the compensation capacitor from the pass gate to ground, the VQ pole follows the load conductance and falls to a few kHz when VIN lies below T1 and the bank draws only leakage.
      - blocker
      - The compensation capacitor runs from the pass gate to VQ through an rppd zero-nulling resistor, so the second pole is about gm_pass / C_VQ at any load. At least 0.2 mA of VQ load is fixed.
      - loop bench at VIN = T1 - 180 mV, VMID and T15 + 180 mV; fault comp_cap_to_vss
-     - closed: the worst margin over the main and the local loop is 73.3 to 74.9 deg at VIN below, at and above the span, five corners (sign-off run of commit 46d90c8, schematic). With the rail shunt holding the rail pole near 100 MHz at any bank current, the compensation capacitor now returns to VDDH (2 pF), so the pass gate follows a supply step (S11); the main loop crosses at 0.42 to 0.68 MHz, below the 1 to 3 MHz first planned
+     - closed: the worst margin over the main and the local loop is 65.3 to 70.6 deg at VIN below, at and above the span, five corners (sign-off run of commit 184403c, schematic). With the rail shunt holding the rail pole near 100 MHz at any bank current, the compensation capacitor now returns to VDDH (2 pF), so the pass gate follows a supply step (S11); the main loop crosses at 0.42 to 0.68 MHz, below the 1 to 3 MHz first planned
    * - DR6
      - At VMID = 0.60 V level 8 has a strong PMOS, so its trip follows the PMOS threshold over temperature and moves 0.7 of each VQ step.
      - major
      - VMID sits where level 8 has equal NMOS and PMOS strength. It is frozen at 0.490 V from the first cut.
      - bank_dc bench (vmid_v); trim bench (error, drift)
-     - closed: after the search at 27 C, T8 lies 0.013 to 0.322 LSB from VMID at the five corners and 0.027 to 0.327 LSB in the eight samples at tt; drift over -40 to 105 C 0.67 to 0.92 LSB; DNL 0.07 to 0.11 LSB at the corners and 0.11 to 0.22 LSB in the samples (trim bench, sign-off run of commit 46d90c8, schematic). The stretch drift of 0.75 LSB is met at ss_cold, sf_cold and fs_cold only
+     - closed: after the search at 27 C, T8 lies 0.037 to 0.226 LSB from VMID at the five corners and 0.174 to 0.475 LSB in the eight samples at tt; drift over -40 to 105 C 0.63 to 0.97 LSB; DNL 0.08 to 0.18 LSB at the corners and 0.11 to 0.18 LSB in the samples (trim bench) (sign-off run of commit 184403c, schematic). The stretch drift of 0.75 LSB is met at ss_cold only
    * - DR7
      - A command bench can pass with wrong temperatures or a failed measure that keeps an old value.
      - major
@@ -63,7 +63,7 @@ First review
      - major
      - Settle intervals of the search come from the regulator's step response. The whole run is held to 165 CPU minutes and the CPU time of every bench run is recorded.
      - CPU table in the README, from the CI run
-     - open: the run took about 348 CPU minutes, over the 165 minute budget (README, CPU time)
+     - open: the run took about 393 CPU minutes, over the 165 minute budget, with trim runs of up to 19.1 CPU minutes (README, CPU time). The 1 Tohm node shunt brought the cold corners down to the cost of tt
 
 Second review
 -------------
@@ -83,25 +83,25 @@ Second review
      - major
      - The 2 mV ripple budget applies to full-scale sines from 0.1 MHz to Nyquist.
      - ripple bench (vq_ripple row, zout_5mhz_ohm)
-     - still open: 2.7 to 4.7 mV at the five corners, worst for the 50 MHz sine, with the rail impedance peaking at 11.6 to 36 ohm (sign-off run of commit 46d90c8, schematic); the first cut read 24 to 40 mV
+     - met at tt, ss_cold and ff_hot (1.81 to 1.92 mV), still open at sf_cold (2.68 mV) and fs_cold (2.39 mV), worst for the 250 MHz sine, with the rail impedance at 6.2 to 7.9 ohm (sign-off run of commit 184403c, schematic); the first cut read 24 to 40 mV. Three attempts are recorded
    * - R2
      - With 2 mV of trip sigma per level and a code width that falls to about 12 mV at the cold corners, a step's sigma is 0.24 LSB there and a third of the parts fail DNL. Mismatch samples ran only at tt.
      - major
      - Trip sigma is budgeted at 0.1 of the corner's own code width. The bank's mismatch samples run at sf_cold and ss_cold, where the window is smallest.
      - bank_dc bench, bank_dnl_cold row (eight samples at sf_cold and ss_cold)
-     - DNL closed for the bank: eight samples read at most 0.359 LSB at ss_cold and 0.296 LSB at sf_cold (sign-off run of commit 46d90c8, schematic). Over 30 samples (make mismatch, doc/mismatch.rst) the DNL stays within 0.403 LSB, but the trip sigma of five levels at ss_cold and one at sf_cold exceeds 0.1 of the code width by up to 35 %
+     - DNL closed for the bank: eight samples read at most 0.434 LSB at ss_cold and 0.322 LSB at sf_cold (sign-off run of commit 184403c, schematic). Over 30 samples of the equalised bank (make mismatch, doc/mismatch.rst) the DNL stays within 0.434 LSB, but the trip sigma of levels 2, 3, 7 and 12 at ss_cold exceeds 0.1 of the code width by up to 16 %
    * - R3
      - Near 250 MHz a -1 dBFS sine stays above transition 14 for only 0.73 ns with about 1 LSB of overdrive. A slow quantizer swallows the pulse, while the model only delays it and its ENOB still passes.
      - major
      - The power bench's transistor codes are compared with the model's sample by sample, also at ss_cold.
      - power bench (sine_codes, enob_schematic_bits); comparison with the model
-     - still open: the sine bench at the corner's own full scale reads 13 of 16 codes and 3.33 bits at tt, and 12 codes and 3.20 bits at ss_cold (sign-off run of commit 46d90c8, schematic). The model comparison waits for the model
+     - ENOB met: the sine bench at the corner's own full scale reads 3.76 bits at tt and 3.74 bits at ss_cold. Codes still open: 13 of 16 at tt and 12 at ss_cold (sign-off run of commit 184403c, schematic), after three attempts. The model comparison waits for the model
    * - R4
      - CLKB could be read as inverted CLK, which leaves the encoder 1 ns for a 1.5 ns path at ss_cold. A slow ramp hides a late word, a fast input does not.
      - major
      - CLKB is the non-inverted, buffered CLK and the word is captured on the next rising edge. Full-scale code jumps are checked on transistors at ss_cold and ff_hot.
      - jump bench (encoder_words row)
-     - CLKB is the non-inverted buffered CLK, and the flip-flop inputs settle within 1.0 ns of the sampling edge at ss_cold. Still open: 8 to 22 wrong words of 40 at the five corners (jump bench, sign-off run of commit 46d90c8, schematic), from quantizers that answer a small step a clock late
+     - CLKB is the non-inverted buffered CLK, and the flip-flop inputs settle within 1.17 ns of the sampling edge at ss_cold. Still open after three attempts: 11 to 22 wrong words of 40 at the five corners (jump bench) (sign-off run of commit 184403c, schematic), from quantizers that answer a small overdrive after the sampling edge
 
 Review of the first cut
 -----------------------
@@ -123,31 +123,31 @@ The first cut's netlists, benches, measurements and waveforms were reviewed by r
      - blocker
      - A fast local path holds VQ, the OTA setting only the DC level. Own rows on the rail impedance, the ripple and the over-range step.
      - ripple bench (zout, vq_ripple), step bench (vq_step), loop bench (local loop margin)
-     - still open. VQ moves 4.0 to 7.5 mV through over-range steps at four corners and 12.0 mV at ff_hot (limit 8), ripple 2.7 to 4.7 mV (limit 2), rail impedance peak 11.6 to 36 ohm (limit 8), local loop margin 73 to 78 deg (sign-off run of commit 46d90c8, schematic). The shunt is attempt 1 on these rows
+     - closed for the impedance and the over-range step: the rail reads 6.2 to 7.9 ohm from 0.1 to 500 MHz and VQ moves 3.7 to 5.8 mV through over-range steps at the five corners, with local loop margins of 67.7 to 72.9 deg (sign-off run of commit 184403c, schematic). The ripple is met at three corners and open at sf_cold and fs_cold (R1). The third shunt (240u sense device, sink gate held at ac, 90u shunt at 0.72 mA, 70 pF of the rail behind 7 ohm) is attempt 3
    * - S2
      - The encoder corrects a lone 1 above the top but not a 0 below it, so 41 of 240 single bubbles decode more than 1 LSB off. Level 8 is the slowest quantizer, at mid-scale where a near-Nyquist sine is steepest.
      - blocker
      - A bubble-tolerant encoder from kit cells, and level 8 as fast as its neighbours.
      - tests/test_encoder.py (every code and single bubble), delay bench, sine bench (power)
-     - encoder closed: every clean code exact and every single bubble within 1 LSB (tests/test_encoder.py, which also finds the first cut's 41 misses). Level 8 still open: 684 to 703 ps against 440 to 460 ps for its neighbours at tt, spread 84 ps rms at tt and 95 ps at ss_cold; the sine reaches 13 of 16 codes with 3.33 bits at tt (sign-off run of commit 46d90c8, schematic). Level 8 on shorter channels at the same gate area (attempt 2) read a spread of 69.3 ps rms at tt but left the error after trim at 0.472 LSB at ss_cold, and was not kept (single-bench runs, schematic)
+     - encoder closed: every clean code exact and every single bubble within 1 LSB (tests/test_encoder.py, which also finds the first cut's 41 misses). Level 8 is no longer the slowest level: the levels' delays are equalised toward it, and the spread reads 24.8 ps rms at tt and 31.3 ps at ss_cold against 84 and 95 ps, with the sine at 3.76 bits and 13 of 16 codes at tt (sign-off run of commit 184403c, schematic). The rest is the rise-fall skew of the end levels, and the row stays open after three attempts
    * - S3
      - With the rail at its highest trim, the latch's precharged nodes reach 1.70 and 1.86 V on 1.32 V at ff_hot and kick a quantizer output by 0.49 V.
      - blocker
      - Internal nodes within VDD + 0.3 V and VSS - 0.3 V at every corner and trim end, with the kick taken through a real feed-forward inverter. T8 must not move with the clock rate.
      - latch bench (latch_nodes), clock-rate bench
-     - closed: internal nodes at most 0.175 V above VDD and 0.044 V below VSS at five corners on both trim ends, decision at most 0.43 ns; T8 moves 0.035 to 0.036 LSB between a 25 MHz and a 500 MHz clock (sign-off run of commit 46d90c8, schematic). The first cut's 10 mV came from the trim bench reading T8 on its full ramp, not from kickback
+     - closed: internal nodes at most 0.176 V above VDD and 0.044 V below VSS at five corners on both trim ends, decision at most 0.43 ns; T8 moves 0.010 to 0.037 LSB between a 25 MHz and a 500 MHz clock (sign-off run of commit 184403c, schematic). The first cut's 10 mV came from the trim bench reading T8 on its full ramp, not from kickback
    * - S4
      - The trim bench's full ramp covers VMID +/- 200 mV, but ff_hot has T1 = 0.304 V and T15 = 0.738 V. The ramp bench leaves T15 12 mV from its end there.
      - major
      - Both ramps cover the widest measured span plus 2 LSB at each end.
      - ramp and trim benches at ff_hot
-     - closed: the ramp bench runs from 0.26 to 0.78 V and fails within 2 LSB of an end; it leaves 2.4 LSB at ff_hot (sign-off run of commit 46d90c8, schematic)
+     - closed: the ramp bench runs from 0.26 to 0.78 V and fails within 2 LSB of an end; it leaves 2.8 LSB at ff_hot (sign-off run of commit 184403c, schematic)
    * - S5
      - A pending locked row exempts every corner, so a trim bench that crashes everywhere still ends SIGNOFF OPEN, and .ci/run checks for no tool.
      - major
      - An own row on the same figure and limit holds the corners where a pending locked row is met. .ci/run fails at once when a tool is missing.
      - signoff/pending read against report.json; .ci/run
-     - closed: own row vq_overrange_step_met holds the four corners where vq_overrange_step is met; the other pending locked and own rows are met at no corner or are mismatch rows open as a whole. .ci/run stops at once when git, make, patch, python3, ngspice, iverilog, vvp or signoff is missing
+     - closed: own row vq_ripple_met holds the three corners where vq_ripple is met; the other pending locked and own rows are met at no corner or are mismatch rows open as a whole. .ci/run stops at once when git, make, patch, python3, ngspice, iverilog, vvp or signoff is missing
    * - S6
      - measure/loop.py moves the phase to the nearest multiple of 360 deg and reads only the first unity-gain crossing, so a loop of the wrong sign reads about 259 deg and a loop crossing three times reads its best margin.
      - major
@@ -165,7 +165,7 @@ The first cut's netlists, benches, measurements and waveforms were reviewed by r
      - major
      - The ripple is the largest departure of VQ from its value with VIN held at VMID.
      - tests/test_ripple.py (uneven ripple), ripple bench
-     - closed in the tests; the ripple bench reads 2.7 to 4.7 mV (sign-off run of commit 46d90c8, schematic), still over its 2 mV limit
+     - closed in the tests; the ripple bench reads 1.81 to 2.68 mV (sign-off run of commit 184403c, schematic), over its 2 mV limit at sf_cold and fs_cold
    * - S9
      - The loop, ripple and start-up decks rebuild the top level by hand, so a part added to spice/quatiq.spice would be missing from the stability, ripple and start-up figures.
      - major
@@ -177,25 +177,25 @@ The first cut's netlists, benches, measurements and waveforms were reviewed by r
      - major
      - The settled VQ must lie within 0.5 % of 2 VTAP, at codes 0, 16 and 31.
      - tests/test_startup.py, startup bench
-     - closed: the start-up bench runs at codes 0, 16 and 31 and a rail at the wrong code fails in the tests; peak 1.28 to 1.29 V, settled in 2.0 to 2.3 us (sign-off run of commit 46d90c8, schematic)
+     - closed: the start-up bench runs at codes 0, 16 and 31 and a rail at the wrong code fails in the tests; peak 1.28 to 1.29 V, settled in 2.4 to 2.9 us (sign-off run of commit 184403c, schematic)
    * - S11
      - VDDH stepping from 3.3 to 3.0 V in 10 ns pulls VQ from 1.101 to 0.964 V and moves the word by 5 LSB for 100 ns.
      - blocker
      - VQ within 8 mV of its settled value through a VDDH step of 0.3 V in 10 ns each way.
      - supply-step bench (vq_supply_step)
-     - closed: VQ moves 5.0 to 5.5 mV through the VDDH step at five corners, and the word at a fixed input moves by at most one code (sign-off run of commit 46d90c8, schematic)
+     - closed: VQ moves 2.8 to 3.4 mV through the VDDH step at five corners (sign-off run of commit 184403c, schematic)
    * - P1
      - The CI table summed to 165 CPU minutes with no reserve and left out runs that the revised plan adds.
      - major
      - Every run is costed, the faults' reruns among them, with a reserve of about 10 %.
      - CPU table in the README, from the CI run
-     - open: the run took about 348 CPU minutes, over 165, with the trim, ramp, supply and sine runs over their budgets (README, CPU time)
+     - open: the run took about 393 CPU minutes, over 165, with the trim, ramp, supply and sine runs over their budgets (README, CPU time)
    * - P2
      - 1 pF of input capacitance conflicts with 1.3 mV of trip sigma, which needs about 80 um2 of gate.
      - major
      - bank_cin stays at 1 pF and is expected to stay unmet. An own row bounds the capacitance's variation over the span at 0.15 pF.
      - bank_dc bench (bank_cin, bank_cin_variation)
-     - bank_cin 1.53 to 1.75 pF and its variation over the span 0.17 to 1.0 pF, both missed and pending with their attempts (sign-off run of commit 46d90c8, schematic)
+     - bank_cin 1.62 to 1.93 pF and its variation over the span 0.26 to 1.09 pF (sign-off run of commit 184403c, schematic), both missed and pending with three attempts each
    * - P3
      - Once the bank is drawn, a fault patched into the schematic no longer reaches the extracted netlist, and one tie left out keeps every N+ area within 20 um of another.
      - major
@@ -207,7 +207,7 @@ The first cut's netlists, benches, measurements and waveforms were reviewed by r
      - major
      - phase_margin is the worst over every loop. If the fault stops failing it is replaced by a slip in the local loop.
      - faults check in the sign-off run
-     - comp_cap_to_vss stopped failing once the shunt was in (74.4 deg at tt, met). It was replaced by rail_decoupling_small, the rail capacitors drawn with a misplaced decimal point, which reads 33.6 to 37.7 deg at the five corners and is caught in the faults check (sign-off run of commit 46d90c8, schematic)
+     - comp_cap_to_vss stopped failing once the shunt was in (74.4 deg at tt, met). It was replaced by rail_decoupling_small, the rail capacitors drawn with a misplaced decimal point, which reads 21.4 to 25.5 deg at the five corners and is caught in the faults check (sign-off run of commit 184403c, schematic)
    * - P5
      - A pending row cannot be narrowed to a corner.
      - major

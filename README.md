@@ -47,7 +47,7 @@ The mid-scale target VMID is 0.490 V. It is where level 8 has equal NMOS and PMO
 
 ## Results
 
-Every figure below comes from schematic simulations in ngspice, in the sign-off run `signoff run signoff/quatiq.toml` that `.ci/run` made on a clean clone of commit 46d90c8 on an 8-core machine. The start-up figures come from `signoff sim signoff/quatiq.toml startup` at each corner with the start-up bench of commit 2d7e655, because in that run the start-up bench stopped at ff_hot where VDD arrives late (doc/failures.rst); the circuits are the same. Nothing is extracted yet, and the real-number model is not built. With that bench, every item that still fails is listed in signoff/pending with its figure at every corner.
+Every figure below comes from schematic simulations in ngspice, in the sign-off run `signoff run signoff/quatiq.toml` that `.ci/run` made on a clean clone of commit 184403c on an 8-core machine. Nothing is extracted yet, and the real-number model is not built. Every item that still fails is listed in signoff/pending with its figure at every corner.
 
 Corners: tt (27 C, 3.3 V, 1.2 V); ss_cold (-40 C, 2.7 V, 1.08 V); ff_hot (105 C, 3.6 V, 1.32 V); sf_cold and fs_cold (-40 C, 2.7 V, 1.08 V). Mismatch rows give the range over their eight fixed-seed samples.
 
@@ -57,49 +57,49 @@ The specification's rows:
 |---|---|---|---|---|---|---|---|
 | codes in a slow ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | ramp |
 | code reversals, both halves | 0 | 0 | 0 | 0 | 0 | 0 | ramp |
-| 7-to-8 error after trim (LSB) | 0.5 | 0.225 | 0.322 | 0.014 | 0.173 | 0.176 | trim |
-| error after trim, 8 samples at tt (LSB) | 0.5 | 0.027 to 0.327 | | | | | trim |
-| drift over -40 to 105 C (LSB) | 1.5 | 0.770 | 0.674 | 0.921 | 0.723 | 0.722 | trim |
-| drift, stretch (LSB) | 0.75 | 0.770 | 0.674 | 0.921 | 0.723 | 0.722 | trim |
-| DNL after trim (LSB) | 0.5 | 0.108 | 0.078 | 0.072 | 0.098 | 0.090 | trim |
-| DNL after trim, 8 samples at tt (LSB) | 0.5 | 0.108 to 0.217 | | | | | trim |
-| 7-to-8 shift over supplies (LSB) | 0.25 | 0.004 | 0.002 | 0.009 | 0.004 | 0.007 | supply |
-| phase margin, worst loop (deg) | at least 45 | 74.4 | 73.6 | 74.9 | 73.3 | 73.4 | loop |
-| start-up settling (us) | 10 | 2.34 | 2.28 | 2.15 | 2.03 | 2.24 | startup |
-| start-up peak of VQ (V) | 1.5 | 1.285 | 1.281 | 1.290 | 1.283 | 1.287 | startup |
-| power with a -1 dBFS sine (mW) | 8 | 7.42 | | | | | power |
+| 7-to-8 error after trim (LSB) | 0.5 | 0.225 | 0.072 | 0.037 | 0.223 | 0.226 | trim |
+| error after trim, 8 samples at tt (LSB) | 0.5 | 0.174 to 0.475 | | | | | trim |
+| drift over -40 to 105 C (LSB) | 1.5 | 0.770 | 0.625 | 0.971 | 0.773 | 0.772 | trim |
+| drift, stretch (LSB) | 0.75 | 0.770 | 0.625 | 0.971 | 0.773 | 0.772 | trim |
+| DNL after trim (LSB) | 0.5 | 0.080 | 0.097 | 0.083 | 0.177 | 0.082 | trim |
+| DNL after trim, 8 samples at tt (LSB) | 0.5 | 0.109 to 0.182 | | | | | trim |
+| 7-to-8 shift over supplies (LSB) | 0.25 | 0.006 | 0.001 | 0.013 | 0.004 | 0.006 | supply |
+| phase margin, worst loop (deg) | at least 45 | 67.0 | 70.6 | 65.3 | 69.7 | 69.4 | loop |
+| start-up settling (us) | 10 | 2.70 | 2.85 | 2.44 | 2.43 | 2.68 | startup |
+| start-up peak of VQ (V) | 1.5 | 1.290 | 1.284 | 1.296 | 1.287 | 1.289 | startup |
+| power with a -1 dBFS sine (mW) | 8 | 7.44 | | | | | power |
 
-The model, logic and flow rows are not built. The stretch drift row gates nothing.
+The model, logic and flow rows are not built. The stretch drift row gates nothing, and it is missed at four corners.
 
 The project's own rows, from the plan's budgets and its reviews:
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | bench |
 |---|---|---|---|---|---|---|---|
-| main loop phase margin (deg) | at least 58 | 75.6 | 77.9 | 74.9 | 76.7 | 77.0 | loop |
-| local loop phase margin (deg) | at least 45 | 74.4 | 73.6 | 77.7 | 73.3 | 73.4 | loop |
+| main loop phase margin (deg) | at least 58 | 67.0 | 70.6 | 65.3 | 69.7 | 69.4 | loop |
+| local loop phase margin (deg) | at least 45 | 69.3 | 72.9 | 67.7 | 72.2 | 71.9 | loop |
 | VQ with IBIAS absent (V) | 0.3 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | startup |
-| VQ ripple, full-scale sines 0.1 to 250 MHz (mV) | 2 | 4.09 | 2.70 | 4.74 | 4.01 | 4.41 | ripple |
-| rail impedance peak, 0.1 to 500 MHz (ohm) | 8 | 12.6 | 11.6 | 14.9 | 36.1 | 11.9 | ripple |
-| VQ through over-range input steps (mV) | 8 | 7.48 | 4.05 | 12.0 | 6.49 | 6.09 | overrange |
-| VQ through a 0.3 V VDDH step (mV) | 8 | 5.31 | 4.99 | 5.51 | 5.12 | 5.24 | supply_step |
+| VQ ripple, full-scale sines 0.1 to 250 MHz (mV) | 2 | 1.81 | 1.87 | 1.92 | 2.68 | 2.39 | ripple |
+| rail impedance peak, 0.1 to 500 MHz (ohm) | 8 | 6.79 | 6.15 | 7.91 | 6.30 | 6.32 | ripple |
+| VQ through over-range input steps (mV) | 8 | 4.53 | 3.66 | 5.84 | 4.49 | 4.09 | overrange |
+| VQ through a 0.3 V VDDH step (mV) | 8 | 3.13 | 2.76 | 3.40 | 3.03 | 3.24 | supply_step |
 | sine near Nyquist, codes seen | at least 16 | 13 | 12 | | | | power |
-| sine near Nyquist, ENOB (bit) | at least 3.5 | 3.33 | 3.20 | | | | power |
-| per-level delay spread (ps rms) | 12 | 84.3 | 95.2 | | | | delay |
-| wrong words after code jumps | 0 | 22 | 12 | 17 | 8 | 11 | jump |
-| logic settled after the sampling edge (ns) | 1.5 | | 1.00 | | | | jump |
-| T8 shift, 25 against 500 MHz clock (LSB) | 0.1 | 0.036 | 0.036 | 0.035 | 0.036 | 0.036 | clockrate |
+| sine near Nyquist, ENOB (bit) | at least 3.5 | 3.76 | 3.74 | | | | power |
+| per-level delay spread (ps rms) | 12 | 24.8 | 31.3 | | | | delay |
+| wrong words after code jumps | 0 | 22 | 17 | 11 | 18 | 17 | jump |
+| logic settled after the sampling edge (ns) | 1.5 | | 1.17 | | | | jump |
+| T8 shift, 25 against 500 MHz clock (LSB) | 0.1 | 0.035 | 0.036 | 0.010 | 0.037 | 0.036 | clockrate |
 | latch decision, lowest and highest tap (ns) | 0.5 | 0.207 | 0.429 | 0.143 | 0.287 | 0.386 | latch |
-| latch nodes above VDD (V) | 0.3 | 0.175 | 0.161 | 0.173 | 0.162 | 0.165 | latch |
+| latch nodes above VDD (V) | 0.3 | 0.176 | 0.162 | 0.173 | 0.162 | 0.166 | latch |
 | latch nodes below VSS (V) | 0.3 | 0.027 | 0.044 | 0.019 | 0.035 | 0.037 | latch |
-| bank DNL, ideal 1.10 V rail (LSB) | 0.2 | 0.022 | 0.153 | 0.050 | 0.139 | 0.048 | bank_dc |
-| bank DNL, eight mismatch samples (LSB) | 0.5 | | 0.194 to 0.359 | | 0.176 to 0.296 | | bank_dc |
-| window of level 8 at 1.10 V (V) | at least 0.5 | 0.515 | | | | | bank_dc |
-| narrower window of level 8 on the trimmed rail (V) | at least 0.3 | | 0.177 | | 0.230 | | trim |
-| bank input capacitance, worst (fF) | 1000 | 1531 | 1749 | 1540 | 1702 | 1716 | bank_dc |
-| its variation over VMID +/- 160 mV (fF) | 150 | 442 | 1002 | 167 | 870 | 655 | bank_dc |
-| bank current at mid-scale (mA) | 0.8 | 0.779 | | | | | bank_dc |
+| bank DNL, ideal 1.10 V rail (LSB) | 0.2 | 0.028 | 0.163 | 0.051 | 0.166 | 0.053 | bank_dc |
+| bank DNL, eight mismatch samples (LSB) | 0.5 | | 0.222 to 0.434 | | 0.155 to 0.322 | | bank_dc |
+| window of level 8 at 1.10 V (V) | at least 0.5 | 0.507 | | | | | bank_dc |
+| narrower window of level 8 on the trimmed rail (V) | at least 0.3 | | 0.189 | | 0.230 | | trim |
+| bank input capacitance, worst (fF) | 1000 | 1719 | 1914 | 1616 | 1811 | 1925 | bank_dc |
+| its variation over VMID +/- 160 mV (fF) | 150 | 591 | 1091 | 259 | 896 | 785 | bank_dc |
+| bank current at mid-scale (mA) | 0.8 | 0.646 | | | | | bank_dc |
 
-The rail misses its impedance and ripple rows. The shunt holds it at 8 to 12 ohm from 1 to 10 MHz, but its gain runs out against the 100 pF rail capacitance near 60 to 90 MHz, where the impedance peaks (ripple bench). The quantizers are still too slow at 500 MS/s. Level 8 and levels 13 to 15 lag their neighbours by up to 250 ps, so the per-level delay spread is 84 ps rms at tt against 12 ps, the near-Nyquist sine reaches 13 of 16 codes, and words after a code jump are wrong. The input capacitance is over its 1 pF budget, as the trip sigma budget predicts.
+The rail meets its impedance row at every corner and its ripple row at tt, ss_cold and ff_hot. At sf_cold and fs_cold the 250 MHz sine still moves VQ by 2.4 to 2.7 mV, where only the 100 pF of rail capacitance holds the rail. The quantizers' delays are equalised toward level 8, which met the ENOB row, but the rise-fall skew of the end levels leaves a spread of 25 to 31 ps rms, the near-Nyquist sine still reaches 13 of 16 codes, and words after a code jump are wrong. The input capacitance is over its 1 pF budget, as the trip sigma budget predicts, and level 8's feed-forward inverter is too narrow a window on the trimmed rail at the cold corners. These rows have three recorded attempts each (signoff/pending).
 
 The ramp bench's transitions are not the static ones. At 2 mV/ns the bank's current rises faster than the main loop follows, and the shunt takes the swing with a finite impedance, so VQ and every level move with the input. The supply and trim benches take level 8 from short ramps, where this error is small.
 
@@ -127,27 +127,27 @@ Each bench sets its time step from what it must resolve, and the clock edges set
 
 ### CPU time
 
-The sign-off run of commit 46d90c8 on a clean clone (`.ci/run`, 8 cores, with two runs of `make crossings` and `make mismatch` sharing the machine for part of it) took about 63 minutes and 348 CPU minutes, which is more than twice the budget of 165 CPU minutes. Its trim runs also exceed the 12-minute limit on a single run. The table gives each bench's runs in that run, from the run folders' file times, except for trim, whose command bench prints its ngspice processes' CPU time. Runs shared the cores, so the wall times are upper bounds of CPU time.
+The sign-off run of commit 184403c on a clean clone (`.ci/run`, 8 cores, no other simulation on the machine) took about 53 minutes and 393 CPU minutes, more than twice the budget of 165 CPU minutes, and every trim run exceeds the 12-minute limit on a single run. The table gives each bench's runs in that run, from the run folders' file times, except for trim, whose command bench prints its ngspice processes' CPU time. Runs shared the cores, so the wall times are upper bounds of CPU time. An earlier run of commit 9872b98 with the same benches but three stopped runs took 342 CPU minutes, so the figures vary by about 15% with the load on the machine.
 
 | bench | runs | all runs (min) | longest run (min) | budget a run (min) |
 |---|---|---|---|---|
-| trim | 13 | 171.2 CPU | 27.3 (ss_cold) | 3.25 |
-| ramp | 5 | 58.0 | 24.7 (ss_cold) | 2 |
-| supply | 5 | 46.1 | 19.6 (ss_cold) | 2 |
-| power (sine) | 2 | 31.2 | 22.7 (ss_cold) | 3 |
-| clockrate | 5 | 15.0 | 6.4 | 1 |
-| supply_step | 5 | 9.3 | 3.9 | 0.5 |
-| jump | 5 | 8.8 | 3.5 | 1 |
-| ripple | 5 | 7.4 | 1.8 | 0.75 |
-| loop | 5 | 6.7 | 3.4 | 0.75 |
-| startup | 5 | 4.4 | 1.0 | 0.75 |
-| overrange | 5 | 3.1 | 1.3 | 0.5 |
-| latch | 5 | 1.4 | 0.3 | 0.1 |
-| bank_dc | 21 | 0.5 | less than 0.1 | 0.1 |
-| delay | 2 | 0.3 | 0.2 | 0.5 |
-| fault rail_decoupling_small (loop at five corners) | 5 | 3.2 wall | | |
+| trim | 13 | 215.0 CPU | 19.1 (sf_cold) | 3.25 |
+| ramp | 5 | 49.1 | 10.4 (sf_cold) | 2 |
+| supply | 5 | 33.5 | 7.0 (fs_cold) | 2 |
+| power (sine) | 2 | 26.4 | 13.7 (tt) | 3 |
+| clockrate | 5 | 17.8 | 3.9 | 1 |
+| supply_step | 5 | 11.1 | 2.4 | 0.5 |
+| jump | 5 | 10.4 | 2.2 | 1 |
+| ripple | 5 | 10.4 | 2.2 | 0.75 |
+| loop | 5 | 7.9 | 2.7 | 0.75 |
+| startup | 5 | 7.5 | 1.7 | 0.75 |
+| overrange | 5 | 3.9 | 0.9 | 0.5 |
+| latch | 5 | 2.6 | 0.6 | 0.1 |
+| bank_dc | 21 | 0.7 | less than 0.1 | 0.1 |
+| delay | 2 | 0.5 | 0.2 | 0.5 |
+| fault rail_decoupling_small (loop at five corners) | 5 | 2.6 wall | | |
 
-Every 500 MHz clock period of the whole converter costs about 53 time points at its two edges, at about 35 ms a point, so the whole-converter benches cannot reach their budgets by step size alone. A later machine with 2 cores would take about 3 hours for this run, past CI's limit.
+The 1 Tohm node shunt in the whole-converter decks removed the threefold slowdown of the cold corners (ramp at ss_cold 24.7 CPU minutes in the run of commit 46d90c8), so every corner now costs about as much as tt. Every 500 MHz clock period of the whole converter still costs about 50 time points, almost all within 100 ps of its two edges, at 30 to 45 ms a point, so the whole-converter benches cannot reach their budgets by step size alone. A trim run simulates about 430 to 550 clock periods (search, short ramps and the full ramp over the widest span at 2 mV a sample). A later machine with 2 cores would take over 3 hours for this run, past CI's limit.
 
 ## Using it
 
