@@ -72,7 +72,7 @@ iz 0 vq dc 0 ac 0
 
 * At sf_cold with VIN below the span the operating point otherwise fails and
 * becomes a transient one, which leaves the shunt's held references tens of
-* millivolts off and read the rail 36 ohm instead of 11.5. A 1 Tohm shunt on
+* millivolts off, so the rail read 36 ohm instead of 11.5. A 1 Tohm shunt on
 * every node lets it converge.
 .option rshunt=1e12
 
