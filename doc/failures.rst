@@ -274,7 +274,7 @@ The loop bench took 273 CPU seconds at ss_cold against 61 at tt, for the same sp
 Over-range and jump benches lost their operating point at sf_cold
 -----------------------------------------------------------------
 
-With the equalised bank and the third rail together, the over-range bench stopped at sf_cold in the sign-off run of commit 9872b98 (transient operating point failed, time step too small), though each part alone had run there. A `.nodeset` of 1.1 V on VQ lets the operating point converge, and `signoff sim` then read 4.49 mV at sf_cold and the same figures as that run at the other corners (4.53 mV at tt, 5.84 mV at ff_hot). Without the 1 Tohm shunt it also converged, at 4.49 mV. The jump bench had stopped there in the same way, and with the same hint it read 18 wrong words of 40 at sf_cold and the same 22 at tt. The start-up bench powers the same circuit up from 0 V at sf_cold and settles at the right code, so the circuit has its one operating point there, and the hint only helps the solver's DC start.
+With the equalised bank and the third rail together, the over-range bench stopped at sf_cold in the sign-off run of commit 9872b98 (transient operating point failed, time step too small), though each part alone had run there. A `.nodeset` of 1.1 V on VQ lets the operating point converge, and `signoff sim` then read 4.49 mV at sf_cold and the same figures as that run at the other corners (4.53 mV at tt, 5.84 mV at ff_hot). Without the 1 Tohm shunt it also converged, at 4.49 mV. The jump bench had stopped there in the same way, and with the same hint it read 18 wrong words of 40 at sf_cold and the same 22 at tt. The start-up bench powers the same circuit up from 0 V at sf_cold and settles at the right code, so the circuit reaches its operating point from power-up there, and the hint serves the solver's DC start alone.
 
 Start-up stalled at the highest code
 ------------------------------------
