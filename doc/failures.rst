@@ -280,3 +280,43 @@ Start-up stalled at the highest code
 ------------------------------------
 
 In the same run the start-up case at code 31 stopped at tt near 0.53 us with a time step too small at node vddh, with 10 ns steps. With 4 ns steps, as the late-VDD case already takes, it ran through at all five corners with `signoff sim` (peak 1.284 to 1.296 V, settled in 2.43 to 2.85 us), and 7 ns steps gave the same figures at tt.
+
+Rows open after three attempts
+==============================
+
+Each row below stays in signoff/pending with its best figure. The attempts are listed in the order they were made. Figures are from the schematic.
+
+Ripple at the cold sf and fs corners (vq_ripple)
+------------------------------------------------
+
+The first shunt path read 2.70 to 4.74 mV over the five corners (sign-off run of commit 46d90c8). The second, a 240u sense device with the sink gate held at ac and 70 pF of the rail behind 6 ohm, read 2.50 mV at tt and 3.34 mV at ff_hot. The third is the present rail (90u shunt at 0.72 mA, sink mirror on matched finger widths, cascode gate 0.38 V below the sense gate, 7 ohm of damping). It read 2.19 to 2.96 mV with the bank of commit 46d90c8, and 1.81 to 2.68 mV with the equalised bank, whose current swings less with the input (single-bench runs of commit f9b8a91). Near 250 MHz only the 100 pF holds the rail, at 6 to 7 ohm with the damping that the shunt loop needs, and 2 mV at sf_cold and fs_cold needs about 4 ohm up to 500 MHz. That takes more rail capacitance and standing current than the plan holds, or a bank current that swings less.
+
+Input capacitance (bank_cin)
+----------------------------
+
+The first cut read 1.40 pF at five inputs only. A shorter feed-forward inverter at level 8 with a tied copy read 1.35 pF at those inputs, and the copy was removed for its mismatch. The bank of commit 46d90c8 read 1.53 pF at tt with the sweep also stepping through the span, and the present bank reads 1.72 pF at tt and up to 1.93 pF at fs_cold (signoff sim of commit b0ad751), because its longer middle-level channels have more gain and so more Miller capacitance. The trip sigma budget alone needs about 80 um2 of gate, 1.2 pF at tt, before the Miller capacitance of each quantizer near its trip.
+
+Input capacitance variation (bank_cin_variation)
+------------------------------------------------
+
+The bank of commit 46d90c8 read 442 fF at tt and 1002 fF at ss_cold. One dummy quantizer at each end of the ladder read 606 and 1214 fF, and dummies of half that size 570 and 1147 fF, so neither was kept. The present bank reads 591 fF at tt and 1091 fF at ss_cold (signoff sim of commit b0ad751). Each quantizer's input capacitance peaks where its gain peaks, so the capacitance falls outside the span, and at the cold corners the span covers only about VMID +/- 95 mV of the 320 mV over which the variation is read.
+
+Per-level delay spread (bank_delay_spread)
+------------------------------------------
+
+A feed-forward inverter of 0.25 um channels at level 8 read 84.3 ps rms at tt and 95.2 ps at ss_cold (sign-off run of commit 46d90c8). Level 8's quantizer on three quarters of its channel lengths at the same gate area read 69.3 and 84.3 ps, and was not kept because the error after trim rose to 0.375 LSB at tt and 0.472 LSB at ss_cold. The levels' delays equalised toward level 8 read 24.76 and 31.33 ps and were kept (signoff sim of commit b0ad751). What remains is the rise-fall skew at the ends of the span, up to 40 ps at level 15, where the weak device of each level works close to weak inversion at its trip. Sizing at a fixed trip and gate area does not remove it.
+
+Codes of the near-Nyquist sine (sine_codes)
+-------------------------------------------
+
+The bank of commit 46d90c8 read 13 codes at tt and 12 at ss_cold. Level 8 on shorter channels read 13 at tt and was not kept (see the delay spread). The equalised bank read 13 and 12 and was kept for the ENOB row. At -1 dBFS of the corner's own full scale the sine passes T1 and T15 by only 0.13 of a code width (2.6 mV at tt) for about 0.25 ns at each peak, and no level answers so small and short an overdrive before the sampling edge.
+
+Words after full-scale code jumps (encoder_words)
+-------------------------------------------------
+
+The bank of commit 46d90c8 read 22, 12, 17, 8 and 11 wrong words of 40 at tt, ss_cold, ff_hot, sf_cold and fs_cold. Level 8 on shorter channels read 17 at tt and was not kept. The equalised bank read 22, 17, 11, 18 and 17 and was kept for the ENOB row. The misses are one to two codes on the alternations of +/- 90 mV and +/- 10 mV, which the quantizers must answer within the 0.9 ns between the input's move and the sampling edge. On an ideal rail level 8 answered a 20 mV step a clock late, and the equalised levels now share its delay (0.5 to 0.6 ns on the near-Nyquist ramp).
+
+Level 8's window on the trimmed rail (bank_window_trimmed)
+----------------------------------------------------------
+
+The present bank, with level 8's feed-forward inverter on 0.25 um channels, read 0.177 V at ss_cold and 0.230 V at sf_cold on the rail that the trim chose (sign-off run of commit 46d90c8). Channels of 0.8 um read 0.299 and 0.351 V by operating point, but level 8 took 830 ps at tt against 571 ps and the spread rose to 71.5 ps. Channels of 1.0 um read 0.312 and 0.364 V with level 8 at 933 ps and a spread of 93.6 ps, and were not kept. The PMOS threshold falls only from 0.468 to 0.431 V between 0.25 and 1.0 um at ss_cold, so the window needs channels whose Miller and gate capacitance slow level 8 by 250 ps or more.

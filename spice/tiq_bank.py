@@ -2,6 +2,10 @@
 """Types out spice/tiq_bank.spice from the size table below."""
 
 import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from measure.levels import LSB, VMID  # noqa: E402
 
 # level: quantizer nmos w, l and pmos w, l in um, pmos fingers
 QUANTIZERS = {
@@ -40,7 +44,7 @@ INVERTERS.update({
     15: ((0.22, 0.4), (1.5, 0.4)),
 })
 
-# the reason beside each device, by level
+# the reasons for each level's sizes
 QUANTIZER_REASONS = {k: "area for mismatch, w/l for the trip" for k in range(1, 16)}
 QUANTIZER_REASONS.update({k: "longer at the same area, down to the bank's mean delay" for k in (1, 2, 3, 4, 5, 6, 10, 11)})
 QUANTIZER_REASONS.update({k: "wider, for the rise at small pmos overdrive" for k in (13, 14, 15)})
@@ -51,9 +55,6 @@ INVERTER_REASONS.update({k: ("longer, down to the bank's mean delay", "balanced 
 INVERTER_REASONS.update({k: ("narrow, higher threshold for a faster rise", "long enough for the cold window") for k in (11, 12, 13, 14, 15)})
 INVERTER_REASONS[8] = ("short, less gain and Miller capacitance on q8", "balanced against the nmos")
 
-VMID = 0.490
-LSB = 0.020
-
 
 def netlist(quantizers=QUANTIZERS, inverters=INVERTERS):
     ports = " ".join(f"T{k}" for k in range(15, 0, -1))
@@ -63,18 +64,26 @@ def netlist(quantizers=QUANTIZERS, inverters=INVERTERS):
         "",
         f".subckt tiq_bank VIN {ports} VQ VSS",
     ]
+    quantizer_note = inverter_note = None
     for k in range(1, 16):
         wn, ln, wp, lp, fingers = quantizers[k]
         (fwn, fln), (fwp, flp) = inverters[k]
-        nmos_reason, pmos_reason = INVERTER_REASONS[k]
         trip = VMID + (k - 8) * LSB
+        lines += ["", f"* level {k}, trip {trip:.3f} V"]
+
+        # a reason is written where it starts to apply, and holds for the levels after it
+        if QUANTIZER_REASONS[k] != quantizer_note:
+            quantizer_note = QUANTIZER_REASONS[k]
+            lines.append(f"* quantizer from here: {quantizer_note}")
+        if INVERTER_REASONS[k] != inverter_note:
+            inverter_note = INVERTER_REASONS[k]
+            lines.append(f"* inverter from here: nmos {inverter_note[0]}, pmos {inverter_note[1]}")
+
         lines += [
-            "",
-            f"* level {k}, trip {trip:.3f} V",
-            f"xqn{k} q{k} VIN VSS VSS sg13_lv_nmos w={wn:.3f}u l={ln:.3f}u ng=1 m=1 $ {QUANTIZER_REASONS[k]}",
-            f"xqp{k} q{k} VIN VQ VQ sg13_lv_pmos w={wp:.3f}u l={lp:.3f}u ng={fingers} m=1 $ {QUANTIZER_REASONS[k]}",
-            f"xfn{k} T{k} q{k} VSS VSS sg13_lv_nmos w={fwn}u l={fln}u ng=1 m=1 $ {nmos_reason}",
-            f"xfp{k} T{k} q{k} VQ VQ sg13_lv_pmos w={fwp}u l={flp}u ng=1 m=1 $ {pmos_reason}",
+            f"xqn{k} q{k} VIN VSS VSS sg13_lv_nmos w={wn:.3f}u l={ln:.3f}u ng=1 m=1",
+            f"xqp{k} q{k} VIN VQ VQ sg13_lv_pmos w={wp:.3f}u l={lp:.3f}u ng={fingers} m=1",
+            f"xfn{k} T{k} q{k} VSS VSS sg13_lv_nmos w={fwn}u l={fln}u ng=1 m=1",
+            f"xfp{k} T{k} q{k} VQ VQ sg13_lv_pmos w={fwp}u l={flp}u ng=1 m=1",
         ]
     lines += ["", ".ends tiq_bank", ""]
     return "\n".join(lines)

@@ -1,6 +1,6 @@
 # quatiq
 
-quatiq is a 4-bit, 500 MS/s flash ADC hard macro on IHP SG13G2 for the AGC and signal-strength path of a radio receiver. It has no resistor ladder. Its fifteen decision levels are the trip voltages of threshold-inverter quantizers (TIQ), whose NMOS to PMOS strength ratios place them 20 mV apart across a 320 mV span. The quantizers run from a regulated rail VQ of about 1.10 V, and a 5-bit production trim moves VQ, and with it every level, until the 7-to-8 transition sits on the mid-scale target. A feed-forward inverter after each quantizer gives gain, a StrongARM latch on the core supply samples it against a mid-rail tap of VQ on every rising clock edge, and static logic turns the thermometer code into a registered 4-bit word one clock later.
+quatiq is a 4-bit, 500 MS/s flash ADC hard macro on IHP SG13G2 for the AGC and signal-strength path of a radio receiver. It has no resistor ladder. Its fifteen decision levels are the trip voltages of threshold-inverter quantizers (TIQ), whose NMOS to PMOS strength ratios place them 20 mV apart across a 320 mV span. The quantizers run from a regulated rail VQ of about 1.10 V, and a 5-bit production trim moves VQ, and with it every level, until the 7-to-8 transition sits on the mid-scale target. A feed-forward inverter after each quantizer gives gain, a double-tail latch (a two-stage StrongARM) on the core supply samples it against a mid-rail tap of VQ on every rising clock edge, and static logic turns the thermometer code into a registered 4-bit word one clock later.
 
 ```
             VREF   TRIM[4:0]
@@ -16,7 +16,7 @@ quatiq is a 4-bit, 500 MS/s flash ADC hard macro on IHP SG13G2 for the AGC and s
   VIN ---(50 ohm)---+---> 15 TIQ + feed-forward inverters (on VQ) -----+
                     |          | T[15:1]                               |
                     |   +------v------------------------+              |
-        CLK ------------> 15 StrongARM latches, SR (VDD) <-- VQ/2 tap --+
+        CLK ------------> 15 double-tail latches, SR (VDD) <- VQ/2 tap +
                         +------+------------------------+
                                | Q[15:1], CLKB (buffered CLK)
                         +------v--------------------------------+
