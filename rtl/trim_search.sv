@@ -1,16 +1,19 @@
 `timescale 1ns/1ps
 
 // Settle counts are in cycles of the tester's 25 MHz trim clock: twice the
-// time that VQ takes at ss_cold to come within a quarter of a trim step
-// (2.9 mV) of its final value after that bit's trial step (8, 4, 2 and 1
-// codes), rounded up. SETTLE4 covers the return to the nominal code when a
-// finished search is started again (up to 16 codes).
+// time after which VQ stays within a quarter of a trim step (2.9 mV) of its
+// final value at ss_cold, the slowest corner, after that bit's trial steps
+// (8, 4, 2 and 1 codes either way), rounded up. The settle bench prints these
+// times. SETTLE4 covers the first step to the nominal code from code 0 and the
+// return to it when a finished search is started again (up to 16 codes).
+// The reference filters of the rail's shunt leave a tail of several
+// microseconds after each step, hence hundreds of cycles.
 module trim_search #(
-  parameter int SETTLE4 = 20,
-  parameter int SETTLE3 = 17,
-  parameter int SETTLE2 = 14,
-  parameter int SETTLE1 = 11,
-  parameter int SETTLE0 = 7,
+  parameter int SETTLE4 = 223,
+  parameter int SETTLE3 = 242,
+  parameter int SETTLE2 = 173,
+  parameter int SETTLE1 = 190,
+  parameter int SETTLE0 = 153,
   parameter int SAMPLES = 7
 ) (
   input  logic       clk,
