@@ -25,7 +25,14 @@ module trim_search_tb;
     #2.0 rst_n = 1'b1;
     #2.0 start = 1'b1;
     #60 start = 1'b0;
-    #5000 $finish;
+  end
+
+  // ends two clocks after done, or after 100 us if done never comes
+  initial begin
+    fork
+      @(posedge done) #80 $finish;
+      #100000 $finish;
+    join
   end
 
   always @(negedge clk) begin
