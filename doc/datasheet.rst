@@ -39,7 +39,9 @@ The trim code is found once per part at 27 C by the trim search (rtl/trim_search
 1. Power the part and apply VREF and IBIAS. VQ settles within 2.5 us of VDDH reaching 2.7 V (start-up bench, 2.0 to 2.3 us at the five corners, schematic).
 2. Hold VIN at VMID = 0.490 V from a 50 ohm source.
 3. Drive CLK at 25 MHz. The search's settle counts are in cycles of this clock.
-4. Release the search's reset and pulse start across at least one falling clock edge. The search starts at code 16 and decides one bit at a time, MSB first. After each trial step it waits for VQ to settle (20, 17, 14, 11 and 7 clocks for bits 4 to 0, twice the settling time at ss_cold) and takes the majority of 7 samples of D3. A bit is kept when D3 reads high, since a higher code raises VQ and the levels.
-5. After about 110 clocks (4.4 us) done is asserted. Store trim[4:0] and apply it to TRIM[4:0] in use.
+4. Release the search's reset and pulse start across at least one falling clock edge. The search starts at code 16 and decides one bit at a time, MSB first. After each trial step it waits for VQ to settle (223, 242, 173, 190 and 153 clocks for bits 4 to 0) and takes the majority of 7 samples of D3. A bit is kept when D3 reads high, since a higher code raises VQ and the levels. Each count is twice the time after which VQ stays within a quarter of a trim step (2.9 mV) of its final value at ss_cold, the slowest corner, for every step that the bit's trial makes (settle bench, schematic).
+5. After 1016 clocks (40.6 us) done is asserted. Store trim[4:0] and apply it to TRIM[4:0] in use.
+
+A successive approximation on a fixed target ends on the bracketing code: with the stored code, T8 lies below VMID, and with the next code above it. The error after trim is therefore up to one trim step.
 
 One trim code moves level 8 by about 5 mV (0.28 LSB) at tt, and the 32 codes move VQ by about +/- 160 mV about its untrimmed value.
