@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/quatiq.toml
 
-.PHONY: setup ramp test signoff bench crossings mismatch clean
+.PHONY: setup ramp test signoff bench crossings mismatch trim-check clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -39,6 +39,18 @@ mismatch: setup
 	status=0; for corner in sf_cold ss_cold; do \
 	  signoff sim $(CONFIG) bank_dc --corner $$corner --samples 30 -j 1 --out build/mismatch/$$corner || status=1; \
 	done; exit $$status
+
+# outside CI: the static T8 against a slow 500 MS/s ramp at tt, ss_cold and in one
+# mismatch sample, and at tt the search again at the former 2 ns step limit
+trim-check: setup
+	status=0; \
+	signoff sim $(CONFIG) trim --corner tt --samples 0 -j 1 --out build/trim_check/tt; \
+	python3 -m measure.trim_check build/trim_check/tt/spec/trim/tt --search || status=1; \
+	signoff sim $(CONFIG) trim --corner ss_cold --samples 0 -j 1 --out build/trim_check/ss_cold; \
+	python3 -m measure.trim_check build/trim_check/ss_cold/spec/trim/ss_cold || status=1; \
+	signoff sim $(CONFIG) trim --corner tt --samples 1 -j 1 --out build/trim_check/sample; \
+	python3 -m measure.trim_check build/trim_check/sample/spec/trim/tt_sample_1 || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

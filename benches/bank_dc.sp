@@ -25,25 +25,21 @@ c2 t2 0 10f
 c1 t1 0 10f
 
 .control
-save src vin vq vq#branch t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-save @n.xdut.xqn8.nsg13_lv_nmos[vth] @n.xdut.xqp8.nsg13_lv_pmos[vth]
+save src vin vq vq#branch t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 xdut.q8
 dc vsrc 0.1 0.9 0.0005
-wrdata bank_dc.txt v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
+wrdata bank_dc.txt v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(xdut.q8)
 
-* window and current of level 8 at mid-scale
-op
-let window = v(vq) - @n.xdut.xqn8.nsg13_lv_nmos[vth] - abs(@n.xdut.xqp8.nsg13_lv_pmos[vth])
-let current = -i(vq) * 1e3
-echo "window_v = $&window"
-echo "current_ma = $&current"
-
-* window on the lowest trimmed rail, 1.10 V less 0.16 V, input at half the rail
+* level 8's quantizer on the lowest trimmed rail, 1.10 V less 0.16 V
 alter vq dc = 0.94
-alter vsrc dc = 0.47
-op
-let window_low = v(vq) - @n.xdut.xqn8.nsg13_lv_nmos[vth] - abs(@n.xdut.xqp8.nsg13_lv_pmos[vth])
-echo "window_trimmed_v = $&window_low"
+dc vsrc 0.1 0.9 0.0005
+wrdata bank_dc_trimmed.txt v(xdut.q8)
 alter vq dc = 1.10
+
+* current at mid-scale
+alter vsrc dc = 0.49
+op
+let current = -i(vq) * 1e3
+echo "current_ma = $&current"
 
 * input capacitance over the converter's input range, VMID +/- 260 mV, 100 MHz
 foreach vdc 0.23 0.35 0.49 0.63 0.75

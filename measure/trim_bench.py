@@ -1,4 +1,4 @@
-"""Production trim at 27 C against the transistors, then error, drift, span and DNL."""
+"""Production trim at 27 C against the transistors, then the static transfer at -40, 27 and 105 C."""
 
 import os
 import re
@@ -9,17 +9,20 @@ from time import sleep
 
 import numpy as np
 
-from measure import trim_decks
-from measure.codes import LSB, MeasureError, crossing, dnl_lsb, load_wrdata, read_header, span_lsb, transitions
-from measure.sampling import BITS, converter_samples
+from measure import bank, trim_decks
+from measure.codes import LEVELS, MeasureError, dnl_lsb, load_wrdata, read_header, span_lsb
+from measure.levels import LSB, VMID
 
 TEMPERATURES = (27.0, -40.0, 105.0)
 TARGET_LEVEL = 8
 PARALLEL = 2
+TOP_CODE = 31
 
 # ngspice errors, and a co-simulation that did not load its search
 FAILURES = r"^\s*Error|simulation interrupted|Timestep too small|Unable to open input file|mismatched XSPICE/co-simulator"
-MARGIN = 2 * LSB
+
+# two decks of one sample solve the same operating point to the solver's tolerance
+WITNESS_TOLERANCE = 20e-6
 
 
 def temperature_name(temp):
@@ -54,31 +57,14 @@ def record_column(header, rows, name):
     return rows[:, header.index(name)]
 
 
-def ramp_samples(path, begin):
-    """Input and code of every sample taken at or after begin."""
-    header, rows = read_record(path)
-    time = record_column(header, rows, "time")
-    vin = record_column(header, rows, "v(vin)")
-    clock = record_column(header, rows, "v(clk)")
-    supply = float(np.median(record_column(header, rows, "v(vdd)")))
-    bits = [record_column(header, rows, name) for name in BITS]
-    vin_at, codes, sampled_at = converter_samples(time, vin, clock, bits, supply)
-    keep = sampled_at >= begin
-    if np.count_nonzero(keep) < 3:
-        raise MeasureError(f"{path}: no ramp samples after {begin * 1e9:.1f} ns")
-    return vin_at[keep], codes[keep]
-
-
-def first_crossing(vin, codes, level=TARGET_LEVEL):
-    return crossing(vin, codes, level, rising=True)
-
-
 def worst_drift(t8_by_temp, reference):
     others = [value for temp, value in t8_by_temp.items() if temp != reference]
     if not others:
         raise MeasureError("no temperature besides the reference")
     return max(abs(value - t8_by_temp[reference]) for value in others) / LSB
 
+
+# search
 
 def trim_code(levels, supply):
     """Code on the TRIM[4:0] drivers, most significant bit first."""
@@ -136,20 +122,133 @@ def search_result(path, done_by, windows=None):
     return trim_code(levels, supply)
 
 
-def ramp_figures(vin, codes, full):
-    figures = {"t8": first_crossing(vin, codes)}
-    if full:
-        levels = transitions(vin, codes, rising=True)
-        if levels[0] - vin[0] < MARGIN or vin[-1] - levels[-1] < MARGIN:
-            raise MeasureError(
-                f"the full ramp ({vin[0]:.3f} to {vin[-1]:.3f} V) does not reach 2 LSB beyond "
-                f"T1 = {levels[0]:.3f} V and T15 = {levels[-1]:.3f} V")
-        figures["t1"] = levels[0]
-        figures["t15"] = levels[-1]
-        figures["span"] = span_lsb(levels)
+def decision_record(path, windows):
+    """MSB read at every sampling edge, and the code after each bit's decision."""
+    header, rows = read_record(path)
+    time = record_column(header, rows, "time")
+    supply = float(np.median(record_column(header, rows, "v(vdd)")))
+    msb = record_column(header, rows, "v(d3)")
+    samples = []
+    decided = []
+    for first, last in windows:
+        edges = [trim_decks.falling_edge(index) for index in range(first, last + 1)]
+        samples.append("".join(str(int(level > 0.5 * supply)) for level in np.interp(edges, time, msb)))
+        after = trim_decks.falling_edge(last) + 0.25 * trim_decks.SEARCH_PERIOD
+        decided.append(trim_codes(header, rows, [after], supply)[0])
+    return samples, decided
+
+
+def tester_time(path):
+    """Start's rising edge to done's, in seconds."""
+    header, rows = read_record(path)
+    time = record_column(header, rows, "time")
+    done = record_column(header, rows, "v(done_d)")
+    supply = float(np.median(record_column(header, rows, "v(vdd)")))
+    high = np.flatnonzero(done > 0.5 * supply)
+    if high.size == 0:
+        raise MeasureError("done never rose")
+    return float(time[high[0]]) - trim_decks.START_HIGH[0]
+
+
+def initial_witness(path):
+    """Bank node and rail at the search's first operating point."""
+    header, rows = read_record(path)
+    return {name: float(record_column(header, rows, name)[0]) for name in ("v(xdut.xbank.q8)", "v(xdut.vq)")}
+
+
+# static transfer
+
+def crossing(vin, output, tap):
+    """Input where output crosses the tap, interpolated between the points either side.
+
+    Exactly one crossing is allowed in the part given.
+    """
+    difference = np.asarray(output) - np.asarray(tap)
+    above = difference > 0
+    index = np.flatnonzero(above[:-1] != above[1:])
+    if index.size == 0:
+        raise MeasureError("no crossing")
+    if index.size > 1:
+        raise MeasureError(f"{index.size} crossings")
+    i = index[0]
+    return float(vin[i] + (0 - difference[i]) * (vin[i + 1] - vin[i]) / (difference[i + 1] - difference[i]))
+
+
+def part(header, rows, span):
+    first, last = span
+    return {name: record_column(header, rows, name)[first:last] for name in header}
+
+
+def static_transitions(columns):
+    """T1 to T15 on a sweep of the full range."""
+    vin = columns["v(vin)"]
+    tap = columns["v(xdut.xlatch.tap)"]
+    levels = []
+    for level, node in enumerate(trim_decks.LEVEL_NODES, 1):
+        try:
+            levels.append(crossing(vin, columns[node], tap))
+        except MeasureError as error:
+            raise MeasureError(f"T{level}: {error} of the tap between {vin.min():.3f} and {vin.max():.3f} V") from None
+    levels = np.array(levels)
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("transitions are not in order")
+    return levels
+
+
+def conduction_windows(columns):
+    """Level 8's windows on its quantizer (VIN to q8) and its inverter (q8 to T8)."""
+    rail = float(np.median(columns["v(xdut.vq)"]))
+    q8 = columns["v(xdut.xbank.q8)"]
+    stages = {"quantizer": (columns["v(vin)"], q8), "inverter": (q8, columns["v(xdut.t8)"])}
+    windows = {}
+    for stage, (stage_in, stage_out) in stages.items():
+        try:
+            windows[stage] = bank.stage_window(stage_in, stage_out, rail)
+        except ValueError as error:
+            raise MeasureError(f"level 8's {stage} window: {error}") from None
+    return rail, windows
+
+
+def static_figures(path, parts, temp, corner_temp):
+    header, rows = read_record(path)
+    full = part(header, rows, parts["full"])
+    levels = static_transitions(full)
+    figures = {"levels": levels, "t8": levels[TARGET_LEVEL - 1], "span": span_lsb(levels)}
+    if abs(temp - corner_temp) < 0.01:
         figures["dnl"] = dnl_lsb(levels)
+        figures["rail"], figures["windows"] = conduction_windows(full)
+        figures["gain"] = t8_gain(full, figures["t8"])
+    if "next" in parts:
+        following = part(header, rows, parts["next"])
+        try:
+            figures["t8_next"] = crossing(following["v(vin)"], following["v(xdut.t8)"], following["v(xdut.xlatch.tap)"])
+        except MeasureError as error:
+            raise MeasureError(
+                f"T8 with the next code: {error} of the tap between {trim_decks.NEXT_LOW:.3f} and "
+                f"{trim_decks.NEXT_HIGH:.3f} V") from None
+    if "witness" in parts:
+        first = parts["witness"][0]
+        figures["witness"] = {name: float(record_column(header, rows, name)[first]) for name in ("v(xdut.xbank.q8)", "v(xdut.vq)")}
     return figures
 
+
+def t8_gain(columns, t8):
+    """dV(T8)/dVIN at T8, through the quantizer and the feed-forward inverter."""
+    vin = columns["v(vin)"]
+    order = np.argsort(vin)
+    slope = np.gradient(columns["v(xdut.t8)"][order], vin[order])
+    return float(np.interp(t8, vin[order], slope))
+
+
+def check_bracket(code, t8, t8_next):
+    """The search ends on the highest code whose T8 lies below VMID."""
+    if t8 >= VMID:
+        raise MeasureError(f"T8 with the found code {code} is {t8:.5f} V, not below VMID {VMID:.3f} V")
+    if t8_next is not None and t8_next <= VMID:
+        raise MeasureError(f"T8 with code {code + 1} is {t8_next:.5f} V, not above VMID {VMID:.3f} V")
+
+
+# same sample
 
 def printed_values(log_text):
     """Every 'name = number' line that ngspice's print wrote."""
@@ -170,8 +269,13 @@ def mismatch_draw(log_text, deck):
     return [values[name.lower()] for name in trim_decks.MISMATCH_DEVICES]
 
 
-def check_same_sample(draws):
-    """The search and every ramp must simulate the same mismatch sample."""
+def check_same_sample(draws, witnesses=None):
+    """The search and every sweep must simulate the same mismatch sample.
+
+    draws holds each deck's threshold shifts outside the bank; witnesses
+    holds, for the decks that share the search's first operating point,
+    the bank node and the rail there.
+    """
     decks = list(draws)
     if not decks:
         raise MeasureError("no deck printed its mismatch draw")
@@ -180,41 +284,55 @@ def check_same_sample(draws):
         for name, first, other in zip(trim_decks.MISMATCH_DEVICES, reference, draws[deck]):
             if first != other:
                 raise MeasureError(f"{name} is {first:g} in {decks[0]} but {other:g} in {deck}")
-
-
-def conduction_windows(log_text):
-    """Level 8's windows, VQ - Vtn - |Vtp|, from the operating point of a deck."""
-    values = printed_values(log_text)
-    if "v(xdut.vq)" not in values:
-        raise MeasureError("the log prints no operating point of VQ")
-    windows = {}
-    for stage, (nmos, pmos) in trim_decks.WINDOW_DEVICES.items():
-        if nmos.lower() not in values or pmos.lower() not in values:
-            raise MeasureError(f"the log prints no threshold of level 8's {stage}")
-        windows[stage] = values["v(xdut.vq)"] - values[nmos.lower()] - abs(values[pmos.lower()])
-    return values["v(xdut.vq)"], windows
+    witnesses = witnesses or {}
+    names = list(witnesses)
+    if len(names) == 1:
+        raise MeasureError("only one deck gave the bank's operating point")
+    for deck in names[1:]:
+        for node, value in witnesses[names[0]].items():
+            other = witnesses[deck].get(node)
+            if other is None or abs(other - value) > WITNESS_TOLERANCE:
+                raise MeasureError(f"{node} is {value:.6f} V in {names[0]} but {other} in {deck}")
 
 
 class Runner:
-    def __init__(self, folder):
+    def __init__(self, folder, environment=None):
         self.folder = folder
+        self.environment = environment
+        self.cpu = {}
+        self.ended = {}
 
     def start(self, name, text):
         deck = os.path.join(self.folder, f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(text)
         log = open(os.path.join(self.folder, f"{name}.log"), "w")
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=self.environment)
         return name, process, log
+
+    def done(self, job):
+        """Whether the deck has ended; its CPU is read as it is reaped."""
+        name, process, _ = job
+        if name not in self.ended:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid == 0:
+                return False
+            self.ended[name] = status, usage
+        return True
 
     def finish(self, job, temp):
         name, process, log = job
-        status = process.wait()
+        if name not in self.ended:
+            self.ended[name] = os.wait4(process.pid, 0)[1:]
+        status, usage = self.ended[name]
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
         log.close()
         with open(os.path.join(self.folder, f"{name}.log")) as handle:
             text = handle.read()
-        if status != 0 or re.search(FAILURES, text, re.I | re.M):
-            raise MeasureError(f"{name}: ngspice failed (exit {status}), see {name}.log")
+        if process.returncode != 0 or re.search(FAILURES, text, re.I | re.M):
+            raise MeasureError(f"{name}: ngspice failed (exit {process.returncode}), see {name}.log")
         check_temperature(text, temp)
         return text
 
@@ -226,97 +344,135 @@ def corner_settings():
         netlist = os.environ["SIGNOFF_NETLIST"]
         temp = float(os.environ["SIGNOFF_TEMP"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        vddh = float(os.environ["SIGNOFF_VDDH"])
     except (KeyError, ValueError) as error:
         raise MeasureError(f"corner setting missing or unreadable: {error}") from None
-    return folder, header, netlist, temp, vdd, vddh
+    return folder, header, netlist, temp, vdd
 
 
-def main():
-    folder, header, netlist, corner_temp, vdd, vddh = corner_settings()
-    root = os.environ.get("ROOT") or os.getcwd()
-    top = os.path.join(root, "spice", "quatiq.spice")
+def run_search(runner, folder, root, header, netlist, vdd, tmax=trim_decks.SEARCH_TMAX, trtol=trim_decks.SEARCH_TRTOL,
+               name="search"):
     source = os.path.join(root, "rtl", "trim_search.sv")
     with open(source) as handle:
         counts, samples = trim_decks.settle_counts(handle.read())
 
-    # the compiled search stays in the run folder
-    # ngspice lowers the case of the deck's strings, so the search is named
-    # relative to the run folder, where ngspice runs
+    # ngspice lowers the case of the deck's strings, so the compiled search
+    # is named relative to the run folder, where ngspice runs
     search_object = "trim_search.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, search_object), source], check=True)
 
+    harness = os.path.join(root, "benches", "harness.sp")
+    text, pattern, done_by, windows = trim_decks.search_deck(
+        header, netlist, harness, search_object, vdd, counts, samples, tmax, trtol)
+    text = text.replace("wrdata search.txt", f"wrdata {name}.txt")
+    with open(os.path.join(folder, trim_decks.PATTERN), "w") as handle:
+        handle.write(pattern)
+    log_text = runner.finish(runner.start(name, text), 27.0)
+    record = os.path.join(folder, f"{name}.txt")
+    code = search_result(record, done_by, windows)
+    return {
+        "code": code,
+        "draw": mismatch_draw(log_text, name),
+        "decisions": decision_record(record, windows),
+        "tester_time": tester_time(record),
+        "witness": initial_witness(record),
+        "windows": windows,
+    }
+
+
+def run_static(runner, folder, root, header, netlist, vdd, code, temperatures, corner_temp):
+    """Sweeps at each temperature, two at a time; the 27 C one also with the next code."""
+    harness = os.path.join(root, "benches", "harness.sp")
+    pending = list(temperatures)
+    running = []
+    results = {}
+    try:
+        while pending or running:
+            while pending and len(running) < PARALLEL:
+                temp = pending.pop(0)
+                name = f"static_{temperature_name(temp)}"
+                at_trim = abs(temp - 27.0) < 0.01
+                next_code = code + 1 if at_trim and code < TOP_CODE else None
+                # the search's first operating point: VMID, and the trim pins low at power-up
+                start = [0.0] * 5 if at_trim else None
+                text, parts = trim_decks.static_deck(
+                    header, netlist, harness, temp, vdd, code, next_code, start, f"{name}.txt")
+                running.append((temp, name, parts, runner.start(name, text)))
+            finished = [entry for entry in running if runner.done(entry[3])]
+            if not finished:
+                sleep(0.5)
+                continue
+            running.remove(finished[0])
+            temp, name, parts, job = finished[0]
+            log_text = runner.finish(job, temp)
+            figures = static_figures(os.path.join(folder, f"{name}.txt"), parts, temp, corner_temp)
+            figures["draw"] = mismatch_draw(log_text, name)
+            results[temp] = figures
+    finally:
+        # a failed sweep stops the others
+        for *_, (_, process, log) in running:
+            process.kill()
+            process.wait()
+            log.close()
+    return results
+
+
+def main():
+    folder, header, netlist, corner_temp, vdd = corner_settings()
+    root = os.environ.get("ROOT") or os.getcwd()
     runner = Runner(folder)
     if not any(abs(temp - corner_temp) < 0.01 for temp in TEMPERATURES):
         raise MeasureError(f"the corner's temperature {corner_temp:g} C is not one of the trim temperatures")
 
     # a mismatch sample is judged on error and DNL alone, so it skips the
-    # drift ramps where the corner itself is at 27 C
+    # drift temperatures where the corner itself is at 27 C
     temperatures = TEMPERATURES
     if os.environ.get("SIGNOFF_SEED") and abs(corner_temp - 27.0) < 0.01:
         temperatures = (27.0,)
-        print("trim: mismatch sample, drift ramps not run", file=sys.stderr)
+        print("trim: mismatch sample, drift sweeps not run", file=sys.stderr)
 
-    # search at 27 C
-    text, done_by, windows = trim_decks.search_deck(
-        header, netlist, top, search_object, vdd, vddh, counts, samples)
-    log_text = runner.finish(runner.start("search", text), 27.0)
-    draws = {"search": mismatch_draw(log_text, "search")}
-    code = search_result(os.path.join(folder, "search.txt"), done_by, windows)
+    search = run_search(runner, folder, root, header, netlist, vdd)
+    code = search["code"]
+    static = run_static(runner, folder, root, header, netlist, vdd, code, temperatures, corner_temp)
 
-    # the code held at each temperature, two ramps at a time, the full one first.
-    # T8 always comes from a short ramp, because the rail sags while a full
-    # ramp climbs into the span and would move T8 with it.
-    pending = [(corner_temp, True)] + [(temp, False) for temp in temperatures]
-    running = []
-    t8 = {}
-    try:
-        while pending or running:
-            while pending and len(running) < PARALLEL:
-                temp, full_ramp = pending.pop(0)
-                name = f"{'full' if full_ramp else 'ramp'}_{temperature_name(temp)}"
-                text, begin = trim_decks.ramp_deck(
-                    header, netlist, top, vdd, vddh, code, temp, full_ramp, f"{name}.txt")
-                running.append((temp, full_ramp, name, begin, runner.start(name, text)))
-            finished = [entry for entry in running if entry[4][1].poll() is not None]
-            if not finished:
-                sleep(1)
-                continue
-            running.remove(finished[0])
-            temp, full_ramp, name, begin, job = finished[0]
-            log_text = runner.finish(job, temp)
-            draws[name] = mismatch_draw(log_text, name)
-            figures = ramp_figures(*ramp_samples(os.path.join(folder, f"{name}.txt"), begin), full_ramp)
-            if full_ramp:
-                rail, conduction = conduction_windows(log_text)
-                full = figures
-            else:
-                t8[temp] = figures["t8"]
-    finally:
-        # a failed ramp stops the others
-        for *_, (_, process, log) in running:
-            process.kill()
-            process.wait()
-            log.close()
+    draws = {"search": search["draw"]}
+    draws.update({f"static_{temperature_name(temp)}": figures["draw"] for temp, figures in static.items()})
+    check_same_sample(draws, {"search": search["witness"], "static_27": static[27.0]["witness"]})
 
-    check_same_sample(draws)
+    at_trim = static[27.0]
+    own = static[corner_temp]
+    t8 = {temp: figures["t8"] for temp, figures in static.items()}
+    samples, decided = search["decisions"]
+    print(f"trim: samples {' '.join(samples)}, codes {' '.join(map(str, decided))}", file=sys.stderr)
 
     print(f"code = {code}")
-    print(f"error_lsb = {abs(t8[27.0] - trim_decks.VMID) / LSB:.4f}")
+    print(f"tester_time_us = {search['tester_time'] * 1e6:.3f}")
+    print(f"error_lsb = {abs(at_trim['t8'] - VMID) / LSB:.4f}")
     if len(t8) > 1:
         print(f"drift_lsb = {worst_drift(t8, 27.0):.4f}")
-    print(f"dnl_lsb = {full['dnl']:.4f}")
-    print(f"span_lsb_{temperature_name(corner_temp)} = {full['span']:.4f}")
-    print(f"t1_v = {full['t1']:.5f}")
-    print(f"t15_v = {full['t15']:.5f}")
-    print(f"vq_trimmed_v = {rail:.5f}")
-    print(f"window_quantizer_v = {conduction['quantizer']:.4f}")
-    print(f"window_inverter_v = {conduction['inverter']:.4f}")
-    print(f"window_trimmed_v = {min(conduction.values()):.4f}")
+    print(f"dnl_lsb = {own['dnl']:.4f}")
+    for temp in temperatures:
+        print(f"span_lsb_{temperature_name(temp)} = {static[temp]['span']:.4f}")
+    print(f"t1_v = {own['levels'][0]:.5f}")
+    print(f"t15_v = {own['levels'][-1]:.5f}")
     for temp in temperatures:
         print(f"t8_{temperature_name(temp)}_v = {t8[temp]:.5f}")
+    if "t8_next" in at_trim:
+        print(f"t8_next_v = {at_trim['t8_next']:.5f}")
+        print(f"trim_step_mv = {(at_trim['t8_next'] - at_trim['t8']) * 1e3:.3f}")
+    print(f"t8_gain = {own['gain']:.1f}")
+    print(f"vq_trimmed_v = {own['rail']:.5f}")
+    print(f"window_quantizer_v = {own['windows']['quantizer']:.4f}")
+    print(f"window_inverter_v = {own['windows']['inverter']:.4f}")
+    print(f"window_trimmed_v = {min(own['windows'].values()):.4f}")
+    for name, seconds in runner.cpu.items():
+        print(f"trim: {name} took {seconds:.1f} s of CPU", file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+    # every figure is printed first, so that a failed bracket can be read
+    if code == TOP_CODE:
+        print(f"trim: code {TOP_CODE} has no next code, so only its own T8 is checked against VMID", file=sys.stderr)
+    check_bracket(code, at_trim["t8"], at_trim.get("t8_next"))
 
 
 if __name__ == "__main__":

@@ -1,55 +1,54 @@
-"""ngspice decks of the trim bench: the co-simulated search and the ramps."""
+"""ngspice decks of the trim bench: the co-simulated search and the static sweeps."""
 
 import re
 
-PERIOD = 2e-9
+from measure.levels import LSB, VMID
+
 # the tester trims with a 25 MHz clock, so the search's settle counts are in
-# its cycles and the co-simulation carries a tenth of the clock edges
+# its cycles
 SEARCH_PERIOD = 40e-9
 FIRST_EDGE = 1e-9
-VMID = 0.490
-LSB = 0.02
-
-# short ramp about the target; the full ramp reaches 2 LSB beyond the widest
-# span measured (T1 0.304 V and T15 0.738 V at ff_hot)
-# the 27 C ramp reads errors up to three times their 0.5 LSB limit, and the
-# drift ramps reach the 1.5 LSB drift limit on top of that error
-FINE_HALF = 1.5 * LSB
-FINE_STEP = 1e-3
-DRIFT_HALF = 2.5 * LSB
-# drift away from 27 C needs no finer reading than the coarse step
-DRIFT_STEP = 2e-3
-FULL_LOW = 0.260
-FULL_HIGH = 0.780
-COARSE_STEP = 2e-3
-LEAD_SAMPLES = 6
-TAIL_SAMPLES = 6
+EDGE = 50e-12
 
 # search control; start spans two falling edges of the trim clock
 RESET = (2e-9, 4e-9)
 START_HIGH = (6e-9, 66e-9)
-# converter clocks ahead of each bit's first sample, and trim clocks after done
-SAMPLE_LEAD = 2
+# converter clocks ahead of each bit's first sample, and trim clocks after done;
+# the first clock after the converter has idled decides the first sample
+SAMPLE_LEAD = 1
 SEARCH_TAIL = 2
-EDGE = 50e-12
+# the step may grow to half a trim clock between the converter's bursts
+SEARCH_TMAX = 20e-9
+# XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit,
+# which triples the points of every converter clock; the sweeps run at 7
+SEARCH_TRTOL = 7
 
-SAVED = ["v(vin)", "v(clk)", "v(vdd)", "v(d3)", "v(d2)", "v(d1)", "v(d0)", "v(xdut.vq)"]
-TRIM_NODES = ["v(trim4_d)", "v(trim3_d)", "v(trim2_d)", "v(trim1_d)", "v(trim0_d)", "v(done_d)"]
+SEARCH_SAVED = ["v(clk)", "v(vdd)", "v(d3)", "v(xdut.vq)", "v(xdut.xbank.q8)"]
+TRIM_NODES = ["v(trim4_s)", "v(trim3_s)", "v(trim2_s)", "v(trim1_s)", "v(trim0_s)", "v(done_d)"]
+PATTERN = "pattern.txt"
 
-# threshold shifts drawn for the sample, printed by every deck
+# static sweeps: the full one reaches 2 LSB beyond the widest span measured
+# (T1 0.304 V and T15 0.738 V at ff_hot), at 1 mV a point and 0.25 mV about T8
+FULL_LOW = 0.260
+FULL_HIGH = 0.780
+SWEEP_STEP = 1e-3
+FINE_STEP = 0.25e-3
+FINE_HALF = 12e-3
+# the next code's T8 is looked for from 0.5 LSB below the target to 1.5 LSB above
+NEXT_LOW = VMID - 0.5 * LSB
+NEXT_HIGH = VMID + 1.5 * LSB
+NEXT_STEP = 0.5e-3
+MOVE_STEP = 10e-3
+PIN_STEPS = 4
+
+LEVEL_NODES = [f"v(xdut.t{level})" for level in range(1, 16)]
+STATIC_SAVED = ["v(vin)", "v(xdut.xlatch.tap)", "v(xdut.vq)", "v(xdut.xbank.q8)"] + LEVEL_NODES
+
+# threshold shifts of schematic devices outside the bank, printed by every deck
 MISMATCH_DEVICES = [
-    "@n.xdut.xbank.xqn8.nsg13_lv_nmos[delvto]",
-    "@n.xdut.xbank.xqp8.nsg13_lv_pmos[delvto]",
-    "@n.xdut.xbank.xfn8.nsg13_lv_nmos[delvto]",
-    "@n.xdut.xbank.xfp8.nsg13_lv_pmos[delvto]",
     "@n.xdut.xota.xmpa.nsg13_hv_pmos[delvto]",
+    "@n.xdut.xota.xmpb.nsg13_hv_pmos[delvto]",
 ]
-
-# level 8's quantizer and feed-forward inverter, NMOS then PMOS
-WINDOW_DEVICES = {
-    "quantizer": ("@n.xdut.xbank.xqn8.nsg13_lv_nmos[vth]", "@n.xdut.xbank.xqp8.nsg13_lv_pmos[vth]"),
-    "inverter": ("@n.xdut.xbank.xfn8.nsg13_lv_nmos[vth]", "@n.xdut.xbank.xfp8.nsg13_lv_pmos[vth]"),
-}
 
 
 def settle_counts(source_text):
@@ -85,10 +84,10 @@ def falling_edge(index, period=SEARCH_PERIOD):
 
 
 def gated_clock(windows, vdd, period=SEARCH_PERIOD):
-    """PWL of the converter's clock, pulsing only for the words that are sampled.
+    """PWL of the converter's clock, one burst for each window of samples.
 
     The word read on falling edge k was decided on rising edge k - 1, so each
-    window starts SAMPLE_LEAD rising edges ahead of its first sample.
+    burst starts SAMPLE_LEAD rising edges ahead of its first sample.
     """
     points = [(0.0, 0.0)]
     for first, last in windows:
@@ -99,158 +98,187 @@ def gated_clock(windows, vdd, period=SEARCH_PERIOD):
     return points
 
 
-def ramp_points(start_time, full, fine_step=FINE_STEP, half=FINE_HALF):
-    """PWL corners of a rising ramp whose samples fall on the clock edges.
+def tester_pattern(stop, period=SEARCH_PERIOD):
+    """d_source lines for the trim clock, reset and start, changes only."""
+    events = {0.0: {"clock": 0, "reset": 1, "start": 0}}
+    edge = FIRST_EDGE
+    level = 1
+    while edge < stop:
+        events.setdefault(edge, {})["clock"] = level
+        edge += 0.5 * period
+        level = 1 - level
+    events.setdefault(RESET[0], {})["reset"] = 0
+    events.setdefault(RESET[1], {})["reset"] = 1
+    events.setdefault(START_HIGH[0], {})["start"] = 1
+    events.setdefault(START_HIGH[1], {})["start"] = 0
 
-    The short ramp covers the target at fine_step a sample, the full ramp
-    the widest span at COARSE_STEP a sample. Also returns where the samples
-    to be measured begin, two clocks before the ramp.
-    """
-    segments = [(VMID - half, VMID + half, fine_step)]
-    if full:
-        segments = [(FULL_LOW, FULL_HIGH, COARSE_STEP)]
-
-    # first sampling edge after the input has held still
-    edge = FIRST_EDGE + PERIOD * (int((start_time - FIRST_EDGE) / PERIOD) + 1 + LEAD_SAMPLES)
-    points = [(0.0, segments[0][0]), (edge, segments[0][0])]
-    for begin, end, step in segments:
-        samples = int(round((end - begin) / step))
-        edge += samples * PERIOD
-        points.append((edge, end))
-    stop = edge + TAIL_SAMPLES * PERIOD
-    points.append((stop, segments[-1][1]))
-    return points, stop, points[1][0] - 2 * PERIOD
+    state = {"clock": 0, "reset": 1, "start": 0}
+    lines = []
+    for time in sorted(events):
+        state.update(events[time])
+        levels = " ".join(f"{state[name]}s" for name in ("clock", "reset", "start"))
+        lines.append(f"{time:.6e} {levels}")
+    return "\n".join(lines) + "\n"
 
 
 def pwl(points):
     return " ".join(f"{time * 1e9:.4f}n {value:.6f}" for time, value in points)
 
 
-def bench_sources(vdd, vddh, clock=None):
-    if clock is None:
-        clock = f"pulse(0 {vdd} {FIRST_EDGE * 1e9:g}n {EDGE * 1e12:g}p {EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)"
-    return f"""
-* supplies and references through their source resistance
-vvddh vddh_s 0 {vddh}
-rvddh vddh_s vddh 0.5
-vvdd vdd_s 0 {vdd}
-rvdd vdd_s vdd 0.5
-vvref vref_s 0 1.2
-rvref vref_s vref 10
-iibias vddh ibias 10u
-ribias vddh ibias 10meg
-
-* clock, 50 ps edges
-vclk clk_s 0 {clock}
-rclk clk_s clk 50
-
-xdut vin clk trim4 trim3 trim2 trim1 trim0 d3 d2 d1 d0 vref ibias vddh vdd 0 quatiq
-cd3 d3 0 10f
-cd2 d2 0 10f
-cd1 d1 0 10f
-cd0 d0 0 10f
-"""
-
-
-def preamble(title, header, netlist, top, temp):
-    # the header sets the corner's temperature, and the later .temp wins;
-    # the 1 Tohm shunt on every node keeps the sparse solver fast at cold
+def preamble(title, header, netlist, harness, temp):
+    # the header sets the corner's temperature, and the later .temp wins
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
-.include "{top}"
+.include "{harness}"
 .temp {temp:g}
-.option rshunt=1e12
 """
 
 
-def trim_pins(vdd, code):
-    lines = ["* trim code from tester pins through 1 k"]
-    for bit in range(4, -1, -1):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"vtrim{bit} trim{bit}_d 0 {level:g}")
-        lines.append(f"rtrim{bit} trim{bit}_d trim{bit} 1k")
-    return "\n".join(lines)
+def code_levels(code, vdd):
+    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(4, -1, -1)]
 
 
-def control(record, stop, extra_saves=(), extra_columns=(), step=200e-12, windows=False, limit=False):
-    saves = " ".join(SAVED + list(extra_saves))
-    columns = " ".join(SAVED + list(extra_columns))
-    lines = [".control", f"save {saves}"]
-    if windows:
-        # vin sits at its dc value, VMID, in this operating point
-        vth = [name for pair in WINDOW_DEVICES.values() for name in pair]
-        lines += ["op", "print v(xdut.vq) " + " ".join(vth)]
-    lines.append("print " + " ".join(MISMATCH_DEVICES))
-    # the print step also caps the time step, so it is set to a tenth of a
-    # clock and the edges set their own
-    tmax = f" 0 {step * 1e12:g}p" if limit else ""
-    lines += [
-        f"tran {step * 1e12:g}p {stop * 1e9:.4f}n{tmax}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {record} {columns}",
-        ".endc",
-        ".end",
-    ]
-    return "\n" + "\n".join(lines) + "\n"
+def search_deck(header, netlist, harness, search_object, vdd, counts, samples, tmax=SEARCH_TMAX, trtol=SEARCH_TRTOL):
+    """The search at 27 C while the tester holds VMID at the input.
 
-
-def search_deck(header, netlist, top, search_object, vdd, vddh, counts, samples):
-    """The search at 27 C while the tester holds VMID at the input."""
+    Returns the deck, the tester pattern, the time by which the search must
+    be done, and the windows of samples.
+    """
     windows = sample_windows(counts, samples)
     done_by = falling_edge(windows[-1][1] + 1)
     stop = falling_edge(windows[-1][1] + 1 + SEARCH_TAIL)
     half = 0.5 * vdd
-    text = preamble("quatiq trim search co-simulated with the converter", header, netlist, top, 27)
-    text += bench_sources(vdd, vddh, f"pwl({pwl(gated_clock(windows, vdd))})")
+    text = preamble("quatiq trim search co-simulated with the converter", header, netlist, harness, 27)
     text += f"""
 * tester: VMID from 50 ohm
 vvin vin_s 0 {VMID}
 rvin vin_s vin 50
 
-* the search's own 25 MHz clock runs throughout; the converter is clocked
-* only around the samples, since the settle intervals carry no figure
-vtck tck 0 pulse(0 {vdd} {FIRST_EDGE * 1e9:g}n {EDGE * 1e12:g}p {EDGE * 1e12:g}p {(SEARCH_PERIOD / 2 - EDGE) * 1e9:g}n {SEARCH_PERIOD * 1e9:g}n)
+* the converter is clocked only around the samples, and stopped while VQ settles
+vclk clk_s 0 pwl({pwl(gated_clock(windows, vdd))})
 
-* search control pins; reset falls and rises so that the search leaves it in IDLE
-vrst rst_s 0 pwl(0 {vdd} {RESET[0] * 1e9:g}n {vdd} {RESET[0] * 1e9 + 0.1:g}n 0 {RESET[1] * 1e9:g}n 0 {RESET[1] * 1e9 + 0.1:g}n {vdd})
-vstart start_s 0 pwl(0 0 {START_HIGH[0] * 1e9:g}n 0 {START_HIGH[0] * 1e9 + 0.1:g}n {vdd} {START_HIGH[1] * 1e9:g}n {vdd} {START_HIGH[1] * 1e9 + 0.1:g}n 0)
+* the tester's 25 MHz clock, reset and start are digital events, which cost
+* one time point an edge where an analog pulse costs several
+apattern [tck_b rst_b start_b] pattern
+.model pattern d_source input_file="{PATTERN}"
 
 * the search runs on the falling edge of the clock, half a period after D changes
-abits [tck rst_s start_s] [clk_b rst_b start_b] tobits
-.model tobits adc_bridge in_low={half:g} in_high={half:g} rise_delay=1p fall_delay=1p
 amsb [d3] [msb_b] tomsb
 .model tomsb adc_bridge in_low={0.3 * vdd:g} in_high={0.7 * vdd:g} rise_delay=1p fall_delay=1p
-asearch [~clk_b rst_b start_b msb_b] [trim4_b trim3_b trim2_b trim1_b trim0_b done_b] search
+asearch [~tck_b rst_b start_b msb_b] [trim4_b trim3_b trim2_b trim1_b trim0_b done_b] search
 .model search d_cosim simulation="ivlng" sim_args=["{search_object}"]
-alevels [trim4_b trim3_b trim2_b trim1_b trim0_b done_b] [trim4_d trim3_d trim2_d trim1_d trim0_d done_d] tolevels
+alevels [trim4_b trim3_b trim2_b trim1_b trim0_b done_b] [trim4_s trim3_s trim2_s trim1_s trim0_s done_d] tolevels
 .model tolevels dac_bridge out_low=0 out_high={vdd:g} out_undef={half:g} input_load=1f t_rise=100p t_fall=100p
-rtrim4 trim4_d trim4 1k
-rtrim3 trim3_d trim3 1k
-rtrim2 trim2_d trim2 1k
-rtrim1 trim1_d trim1 1k
-rtrim0 trim0_d trim0 1k
 """
-    # the rail settles over microseconds, and the clock edges and trim code
-    # changes set their own breakpoints
-    text += control("search.txt", stop, TRIM_NODES, TRIM_NODES, step=2e-9, limit=True)
-    return text, done_by, windows
-
-
-def ramp_deck(header, netlist, top, vdd, vddh, code, temp, full_ramp, record):
-    if abs(temp - 27.0) < 0.01:
-        points, stop, begin = ramp_points(0.0, full_ramp)
-    else:
-        points, stop, begin = ramp_points(0.0, full_ramp, DRIFT_STEP, DRIFT_HALF)
-    text = preamble(f"quatiq ramp at {temp:g} C, trim code {code}", header, netlist, top, temp)
-    text += bench_sources(vdd, vddh)
+    saves = " ".join(SEARCH_SAVED + TRIM_NODES)
+    xtrtol = f"set xtrtol={trtol:g}\n" if trtol else ""
     text += f"""
-* rising ramp about the target, from 50 ohm
-vvin vin_s 0 dc {VMID} pwl({pwl(points)})
+.control
+save {saves}
+print {" ".join(MISMATCH_DEVICES)}
+{xtrtol}tran {tmax * 1e9:g}n {stop * 1e9:.4f}n 0 {tmax * 1e9:g}n
+set wr_singlescale
+set wr_vecnames
+wrdata search.txt {saves}
+.endc
+.end
+"""
+    return text, tester_pattern(stop), done_by, windows
+
+
+def sweep_plan(start_pins, code, next_code, vdd):
+    """Corners of the static sweep's index against input and trim pins.
+
+    One dc sweep of an index carries the whole plan, since every sweep starts
+    from an operating point that costs as much as 300 points. The plan holds
+    VMID with the starting code, moves to the found code, runs the full
+    sweep down with 0.25 mV points about T8, and, for a next code, climbs
+    through T8 once more with it. Returns the corners and the index ranges
+    of the parts.
+    """
+    corners = []
+    parts = {}
+
+    def add(vin, pins):
+        corners.append((len(corners), vin, list(pins)))
+
+    def move(vin_to, pins_to, steps):
+        _, vin_from, pins_from = corners[-1]
+        for step in range(1, steps + 1):
+            share = step / steps
+            add(vin_from + share * (vin_to - vin_from),
+                [a + share * (b - a) for a, b in zip(pins_from, pins_to)])
+
+    def sweep(high, low, step):
+        pins = corners[-1][2]
+        for point in range(1, int(round((high - low) / step)) + 1):
+            add(high - point * step, pins)
+
+    add(VMID, start_pins if start_pins is not None else code_levels(code, vdd))
+    parts["witness"] = (0, 1)
+    found = code_levels(code, vdd)
+    move(VMID, found, PIN_STEPS)
+    move(FULL_HIGH, found, int(round((FULL_HIGH - VMID) / MOVE_STEP)))
+
+    first = len(corners) - 1
+    fine_high = VMID + FINE_HALF
+    fine_low = VMID - FINE_HALF
+    sweep(FULL_HIGH, fine_high, SWEEP_STEP)
+    sweep(fine_high, fine_low, FINE_STEP)
+    sweep(fine_low, FULL_LOW, SWEEP_STEP)
+    parts["full"] = (first, len(corners))
+
+    if next_code is not None:
+        move(NEXT_LOW, found, int(round((NEXT_LOW - FULL_LOW) / MOVE_STEP)))
+        move(NEXT_LOW, code_levels(next_code, vdd), PIN_STEPS)
+        first = len(corners) - 1
+        count = int(round((NEXT_HIGH - NEXT_LOW) / NEXT_STEP))
+        for point in range(1, count + 1):
+            add(NEXT_LOW + point * NEXT_STEP, code_levels(next_code, vdd))
+        parts["next"] = (first, len(corners))
+    return corners, parts
+
+
+def index_pwl(corners, column):
+    """B-source pwl of one column against the index, on its corners alone."""
+    values = [(index, vin if column == 1 else pins[column - 2]) for index, vin, pins in corners]
+    kept = [values[0]]
+    for previous, current, following in zip(values, values[1:], values[2:]):
+        slope_in = current[1] - previous[1]
+        slope_out = following[1] - current[1]
+        if abs(slope_in - slope_out) > 1e-9:
+            kept.append(current)
+    kept.append(values[-1])
+    return ", ".join(f"{index}, {value:.7g}" for index, value in kept)
+
+
+def static_deck(header, netlist, harness, temp, vdd, code, next_code=None, start_pins=None, record="static.txt"):
+    """Operating points of the whole converter with the code held and the clock stopped."""
+    corners, parts = sweep_plan(start_pins, code, next_code, vdd)
+    title = f"quatiq static transfer at {temp:g} C, trim code {code}"
+    text = preamble(title, header, netlist, harness, temp)
+    text += """
+* clock stopped, input from 50 ohm
+vclk clk_s 0 0
 rvin vin_s vin 50
 
-{trim_pins(vdd, code)}
+* the sweep index carries the input and the trim pins
+vindex index 0 0
 """
-    text += control(record, stop, windows=full_ramp)
-    return text, begin
+    text += f"bvin vin_s 0 v = pwl(v(index), {index_pwl(corners, 1)})\n"
+    for bit, column in zip(range(4, -1, -1), range(2, 7)):
+        text += f"btrim{bit} trim{bit}_s 0 v = pwl(v(index), {index_pwl(corners, column)})\n"
+    saves = " ".join(STATIC_SAVED)
+    text += f"""
+.control
+save {saves}
+print {" ".join(MISMATCH_DEVICES)}
+dc vindex 0 {len(corners) - 1} 1
+set wr_singlescale
+set wr_vecnames
+wrdata {record} {saves}
+.endc
+.end
+"""
+    return text, parts

@@ -18,6 +18,38 @@ def transfer(vin, trips, gain=40.0):
     return np.clip(VQ / 2 + gain * (vin[:, None] - trips[None, :]), 0, VQ)
 
 
+def square_law(gate, drain, threshold):
+    over = np.clip(gate - threshold, 0.0, None)
+    current = np.where(drain < over, over * drain - drain ** 2 / 2, over ** 2 / 2)
+    return current * (1 + 0.05 * drain)
+
+
+def quantizer(vin, rail, threshold_n, threshold_p, ratio=1.0):
+    """Output of a square-law inverter, NMOS ratio times as strong, found by bisection."""
+    low = np.zeros_like(vin)
+    high = np.full_like(vin, rail)
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        excess = ratio * square_law(vin, middle, threshold_n) - square_law(rail - vin, rail - middle, threshold_p)
+        high = np.where(excess > 0, middle, high)
+        low = np.where(excess > 0, low, middle)
+    return 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("ratio", [0.3, 1.0, 3.0])
+@pytest.mark.parametrize("rail", [VQ, 0.94])
+def test_window_of_a_square_law_stage(ratio, rail):
+    vin = np.arange(0.1, 0.9, 0.0005)
+    out = quantizer(vin, rail, 0.25, 0.35, ratio)
+    assert bank.stage_window(vin, out, rail) == pytest.approx(rail - 0.60, abs=0.002)
+
+
+def test_window_of_a_railed_output_fails():
+    vin = np.arange(0.1, 0.9, 0.0005)
+    with pytest.raises(ValueError):
+        bank.stage_window(vin, np.where(vin < 0.5, VQ, 0.0), VQ)
+
+
 def test_trips_are_found():
     vin = np.arange(0.1, 0.9, 0.0005)
     points = bank.trips(vin, transfer(vin, TRIPS), VQ)
@@ -62,11 +94,28 @@ def test_written_sweep_gives_the_figures(tmp_path):
     columns = []
     for k in range(15):
         columns += [vin, outputs[:, k]]
+    columns += [vin, quantizer(vin, VQ, 0.25, 0.35)]
     np.savetxt(tmp_path / "bank_dc.txt", np.column_stack(columns))
+    np.savetxt(tmp_path / "bank_dc_trimmed.txt", np.column_stack([vin, quantizer(vin, 0.94, 0.25, 0.35)]))
     result = run_main(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "trip8_v = 0.49" in result.stdout
     assert "span_lsb = 14" in result.stdout
+    assert "window_v = 0.50" in result.stdout or "window_v = 0.49" in result.stdout
+    assert "window_trimmed_v = 0.34" in result.stdout or "window_trimmed_v = 0.33" in result.stdout
+
+
+def test_sweep_without_the_trimmed_rail_fails(tmp_path):
+    vin = np.arange(0.1, 0.9, 0.0005)
+    outputs = transfer(vin, TRIPS)
+    columns = []
+    for k in range(15):
+        columns += [vin, outputs[:, k]]
+    columns += [vin, quantizer(vin, VQ, 0.25, 0.35)]
+    np.savetxt(tmp_path / "bank_dc.txt", np.column_stack(columns))
+    result = run_main(tmp_path)
+    assert result.returncode != 0
+    assert "window_trimmed_v" not in result.stdout
 
 
 def test_garbled_sweep_fails():

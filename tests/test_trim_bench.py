@@ -6,48 +6,59 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import trim_bench, trim_decks
-from measure.codes import LSB, MeasureError
+from measure import trim_bench, trim_check, trim_decks
+from measure.codes import MeasureError
+from measure.levels import LSB, VMID
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 SUPPLY = 1.2
+RAIL = 1.1
 
 
-def ideal_codes(vin, shift):
-    levels = trim_decks.VMID + shift + (np.arange(1, 16) - 8) * LSB
-    return np.searchsorted(levels, vin, side="right")
+def square_law(gate, drain, threshold, modulation):
+    over = np.clip(gate - threshold, 0.0, None)
+    current = np.where(drain < over, over * drain - drain ** 2 / 2, over ** 2 / 2)
+    return current * (1 + modulation * drain)
 
 
-def write_record(path, shift, full=False, start=0.0, drift=False):
-    """Ideal converter on a trim ramp: word of edge n on D from edge n + 1."""
-    if drift:
-        points, stop, begin = trim_decks.ramp_points(start, full, trim_decks.DRIFT_STEP, trim_decks.DRIFT_HALF)
-    else:
-        points, stop, begin = trim_decks.ramp_points(start, full)
-    point_times, point_values = zip(*points)
-    time = np.arange(0.0, stop, 25e-12)
-    vin = np.interp(time, point_times, point_values)
-    phase = np.mod(time - trim_decks.FIRST_EDGE, trim_decks.PERIOD)
-    clock = np.where((time >= trim_decks.FIRST_EDGE) & (phase < 0.5 * trim_decks.PERIOD), SUPPLY, 0.0)
-
-    edges = trim_decks.FIRST_EDGE + trim_decks.PERIOD * np.arange(int(stop / trim_decks.PERIOD) + 1)
-    codes = ideal_codes(np.interp(edges, point_times, point_values), shift)
-    word = np.zeros(len(time), dtype=int)
-    for index in range(len(edges) - 1):
-        word[time >= edges[index + 1] + 0.3e-9] = codes[index]
-    bits = [SUPPLY * ((word >> bit) & 1) for bit in (3, 2, 1, 0)]
-
-    columns = np.column_stack([time, vin, clock, np.full(len(time), SUPPLY)] + bits)
-    names = ["time", "v(vin)", "v(clk)", "v(vdd)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
-    np.savetxt(path, columns, header=" ".join(names), comments="", fmt="%.9e")
-    return path, begin
+def inverter(vin, threshold_n, threshold_p, modulation=0.05):
+    """Output of a square-law inverter on RAIL, found by bisection."""
+    low = np.zeros_like(vin)
+    high = np.full_like(vin, RAIL)
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        excess = (square_law(vin, middle, threshold_n, modulation)
+                  - square_law(RAIL - vin, RAIL - middle, threshold_p, modulation))
+        high = np.where(excess > 0, middle, high)
+        low = np.where(excess > 0, low, middle)
+    return 0.5 * (low + high)
 
 
-def t8_of(record):
-    path, begin = record
-    vin, codes = trim_bench.ramp_samples(str(path), begin)
-    return trim_bench.first_crossing(vin, codes)
+def static_record(path, shift=0.0, code=16, next_code=17, start_pins=None, widths=None, gain=400.0, next_shift=0.005):
+    """Sweep of an ideal converter along the static deck's plan.
+
+    Level k's output rises through the tap at VMID + shift + (k - 8) LSB,
+    or at the levels given by widths; the next code moves T8 up by next_shift.
+    Level 8 is a square-law quantizer (window 0.5 V) and inverter (0.4 V).
+    """
+    corners, parts = trim_decks.sweep_plan(start_pins, code, next_code, SUPPLY)
+    index = np.arange(corners[-1][0] + 1)
+    vin = np.interp(index, [corner[0] for corner in corners], [corner[1] for corner in corners])
+    levels = VMID + shift + (np.arange(1, 16) - 8) * LSB if widths is None else np.asarray(widths)
+    offsets = np.zeros(len(index))
+    if "next" in parts:
+        offsets[parts["next"][0]:] = next_shift
+    tap = np.full(len(index), 0.5 * RAIL)
+    outputs = [0.5 * RAIL * (1 + np.tanh(gain * (vin - level - offsets) / RAIL)) for level in levels]
+    # symmetric devices trip at the middle of their window
+    # strong channel-length modulation holds the quantizer's gain near 20, as drawn
+    q8 = inverter(vin - offsets - levels[7] + 0.5 * RAIL, 0.3, 0.3, 2.0)
+    outputs[7] = inverter(q8, 0.35, 0.35)
+    columns = [index.astype(float), vin, tap, np.full(len(index), RAIL), q8] + outputs
+    names = ["v-sweep"] + trim_decks.STATIC_SAVED
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="", fmt="%.9e")
+    return str(path), parts
 
 
 def test_right_temperature_passes():
@@ -66,80 +77,106 @@ def test_log_without_temperature_fails():
         trim_bench.check_temperature("Circuit: quatiq\nNo. of Data Rows : 10\n", 27.0)
 
 
-def test_transition_on_target(tmp_path):
-    t8 = t8_of(write_record(tmp_path / "zero.txt", 0.0))
-    assert abs(t8 - trim_decks.VMID) < 0.6e-3
+def test_static_transitions_on_target(tmp_path):
+    path, parts = static_record(tmp_path / "s.txt")
+    figures = trim_bench.static_figures(path, parts, 27.0, 27.0)
+    assert figures["t8"] == pytest.approx(VMID, abs=20e-6)
+    assert figures["span"] == pytest.approx(14.0, abs=0.01)
+    assert figures["dnl"] < 0.01
+    assert figures["t8_next"] - figures["t8"] == pytest.approx(0.005, abs=20e-6)
+    assert figures["windows"]["quantizer"] == pytest.approx(0.5, abs=0.01)
+    assert figures["windows"]["inverter"] == pytest.approx(0.4, abs=0.01)
 
 
 @pytest.mark.parametrize("cold, hot", [(2.0, -0.5), (0.5, -2.0), (-2.0, 0.7)])
 def test_planted_shift_reads_in_drift(tmp_path, cold, hot):
-    t8 = {
-        27.0: t8_of(write_record(tmp_path / "r27.txt", 0.0)),
-        -40.0: t8_of(write_record(tmp_path / "rm40.txt", cold * LSB, drift=True)),
-        105.0: t8_of(write_record(tmp_path / "r105.txt", hot * LSB, drift=True)),
-    }
-    assert trim_bench.worst_drift(t8, 27.0) == pytest.approx(2.0, abs=0.05)
+    t8 = {}
+    for temp, shift in ((27.0, 0.0), (-40.0, cold * LSB), (105.0, hot * LSB)):
+        path, parts = static_record(tmp_path / f"s{temp:g}.txt", shift, next_code=None)
+        t8[temp] = trim_bench.static_figures(path, parts, temp, 27.0)["t8"]
+    assert trim_bench.worst_drift(t8, 27.0) == pytest.approx(2.0, abs=0.002)
 
 
-@pytest.mark.parametrize("shift", [1.4, -1.4])
-def test_error_within_reach_of_the_fine_ramp(tmp_path, shift):
-    t8 = t8_of(write_record(tmp_path / "r27.txt", shift * LSB))
-    assert (t8 - trim_decks.VMID) / LSB == pytest.approx(shift, abs=0.05)
+def test_wide_code_reads_in_dnl(tmp_path):
+    levels = VMID + (np.arange(1, 16) - 8) * LSB
+    levels[10:] += 0.3 * LSB
+    path, parts = static_record(tmp_path / "s.txt", widths=levels)
+    figures = trim_bench.static_figures(path, parts, 27.0, 27.0)
+    width = (levels[-1] - levels[0]) / 14
+    assert figures["dnl"] == pytest.approx((1.3 * LSB - width) / width, abs=0.002)
 
 
-@pytest.mark.parametrize("shift", [1.7, -1.7])
-def test_error_beyond_the_fine_ramp_fails(tmp_path, shift):
-    with pytest.raises(MeasureError):
-        t8_of(write_record(tmp_path / "r27.txt", shift * LSB))
-
-
-def test_full_ramp_span_and_dnl(tmp_path):
-    # every level a quarter step above a sample
-    path, begin = write_record(tmp_path / "full.txt", 0.0105, full=True)
-    vin, codes = trim_bench.ramp_samples(str(path), begin)
-    figures = trim_bench.ramp_figures(vin, codes, full=True)
-    assert figures["span"] == pytest.approx(14.0, abs=0.05)
-    assert figures["dnl"] < 0.05
-    assert figures["t8"] == pytest.approx(trim_decks.VMID + 0.0105, abs=0.6e-3)
-    assert figures["t1"] == pytest.approx(trim_decks.VMID + 0.0105 - 7 * LSB, abs=0.6e-3)
-
-
-def test_full_ramp_reaches_the_widest_span():
-    points, _, _ = trim_decks.ramp_points(0.0, full=True)
-    values = [value for _, value in points]
-    assert min(values) <= 0.304 - 2 * LSB
-    assert max(values) >= 0.738 + 2 * LSB
-
-
-def test_full_ramp_without_margin_fails(tmp_path):
-    # T1 10 mV above the ramp's start
-    path, begin = write_record(tmp_path / "low.txt", trim_decks.FULL_LOW + 0.010 + 7 * LSB - trim_decks.VMID, full=True)
-    vin, codes = trim_bench.ramp_samples(str(path), begin)
-    with pytest.raises(MeasureError, match="2 LSB beyond"):
-        trim_bench.ramp_figures(vin, codes, full=True)
+def test_drift_temperature_gives_no_dnl(tmp_path):
+    path, parts = static_record(tmp_path / "s.txt", next_code=None)
+    figures = trim_bench.static_figures(path, parts, -40.0, 27.0)
+    assert "dnl" not in figures and "span" in figures
 
 
 def test_missing_crossing_fails(tmp_path):
-    # every transition far above the short ramp
-    path = write_record(tmp_path / "low.txt", 0.2)
-    with pytest.raises(MeasureError, match="no crossing"):
-        t8_of(path)
+    # T15 beyond the top of the sweep
+    levels = VMID + (np.arange(1, 16) - 8) * LSB
+    levels[14] = trim_decks.FULL_HIGH + 0.01
+    path, parts = static_record(tmp_path / "s.txt", widths=levels)
+    with pytest.raises(MeasureError, match="T15: no crossing"):
+        trim_bench.static_figures(path, parts, 27.0, 27.0)
 
 
-def test_crossing_before_the_ramp_fails(tmp_path):
-    path = write_record(tmp_path / "high.txt", -0.2)
-    with pytest.raises(MeasureError, match="below the start"):
-        t8_of(path)
+def test_next_code_out_of_reach_fails(tmp_path):
+    path, parts = static_record(tmp_path / "s.txt", next_shift=0.05)
+    with pytest.raises(MeasureError, match="next code"):
+        trim_bench.static_figures(path, parts, 27.0, 27.0)
 
 
 def test_garbled_record_fails():
     with pytest.raises(MeasureError):
-        trim_bench.ramp_samples(str(CASES / "trim_garbled.txt"), 0.0)
+        trim_bench.read_record(str(CASES / "trim_garbled.txt"))
 
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
-        trim_bench.ramp_samples(str(tmp_path / "absent.txt"), 0.0)
+        trim_bench.read_record(str(tmp_path / "absent.txt"))
+
+
+def test_crossing_counts_once():
+    vin = np.linspace(0.0, 1.0, 11)
+    assert trim_bench.crossing(vin, vin, np.full(11, 0.55)) == pytest.approx(0.55)
+    with pytest.raises(MeasureError, match="2 crossings"):
+        trim_bench.crossing(vin, np.abs(vin - 0.5), np.full(11, 0.25))
+
+
+def test_bracket():
+    trim_bench.check_bracket(20, VMID - 0.002, VMID + 0.003)
+    trim_bench.check_bracket(31, VMID - 0.002, None)
+    with pytest.raises(MeasureError, match="not below"):
+        trim_bench.check_bracket(20, VMID + 0.001, VMID + 0.006)
+    with pytest.raises(MeasureError, match="not above"):
+        trim_bench.check_bracket(20, VMID - 0.008, VMID - 0.002)
+
+
+def test_sweep_plan_parts():
+    corners, parts = trim_decks.sweep_plan([0.0] * 5, 21, 22, SUPPLY)
+    index, vin, pins = zip(*corners)
+    assert list(index) == list(range(len(corners)))
+    assert vin[0] == pytest.approx(VMID) and pins[0] == [0.0] * 5
+    first, last = parts["full"]
+    full = np.array(vin[first:last])
+    assert full[0] == pytest.approx(trim_decks.FULL_HIGH) and full[-1] == pytest.approx(trim_decks.FULL_LOW)
+    steps = -np.diff(full)
+    near = np.abs(full[1:] - VMID) < trim_decks.FINE_HALF - 1e-6
+    assert np.allclose(steps[near], trim_decks.FINE_STEP)
+    assert np.all(steps <= trim_decks.SWEEP_STEP + 1e-9)
+    assert all(pin == trim_decks.code_levels(21, SUPPLY) for pin in pins[first:last])
+    first, last = parts["next"]
+    assert vin[first] == pytest.approx(trim_decks.NEXT_LOW) and vin[last - 1] == pytest.approx(trim_decks.NEXT_HIGH)
+    assert all(pin == trim_decks.code_levels(22, SUPPLY) for pin in pins[first:last])
+
+
+def test_static_deck_carries_the_plan():
+    deck, parts = trim_decks.static_deck("h", "n", "/root/benches/harness.sp", -40, SUPPLY, 19)
+    assert ".temp -40" in deck and '.include "/root/benches/harness.sp"' in deck
+    assert "next" not in parts and "dc vindex 0 " in deck
+    assert "btrim0 trim0_s 0 v = pwl(v(index), 0, 1.2," in deck
+    assert "xbank.x" not in deck
 
 
 def test_trim_code_msb_first():
@@ -159,25 +196,6 @@ def test_settle_counts_from_source():
         trim_decks.settle_counts("module trim_search; endmodule")
 
 
-def test_fine_ramp_step_on_clock_edges():
-    points, _, begin = trim_decks.ramp_points(0.0, full=False)
-    assert begin > trim_decks.FIRST_EDGE
-    times, values = zip(*points)
-    edges = trim_decks.FIRST_EDGE + trim_decks.PERIOD * np.arange(200)
-    steps = np.diff(np.interp(edges, times, values))
-    rising = steps[steps > 0]
-    assert np.allclose(rising, trim_decks.FINE_STEP, atol=1e-9)
-    assert values[0] == pytest.approx(trim_decks.VMID - 1.5 * LSB)
-    assert values[-1] == pytest.approx(trim_decks.VMID + 1.5 * LSB)
-
-
-def test_drift_ramp_reaches_further():
-    points, _, _ = trim_decks.ramp_points(0.0, False, trim_decks.DRIFT_STEP, trim_decks.DRIFT_HALF)
-    times, values = zip(*points)
-    assert values[0] == pytest.approx(trim_decks.VMID - 2.5 * LSB)
-    assert values[-1] == pytest.approx(trim_decks.VMID + 2.5 * LSB)
-
-
 def test_bench_without_corner_fails(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
     result = subprocess.run(
@@ -185,42 +203,36 @@ def test_bench_without_corner_fails(tmp_path):
     assert result.returncode != 0
 
 
-def pwl_of(deck, source):
-    line = next(line for line in deck.splitlines() if line.startswith(source + " "))
-    fields = line[line.index("pwl(") + 4: line.rindex(")")].split()
-    times = [float(value.rstrip("n")) * 1e-9 for value in fields[0::2]]
-    return np.array(times), np.array([float(value) for value in fields[1::2]])
-
-
 def test_search_deck_holds_target():
     counts = {bit: 10 for bit in range(5)}
-    deck, done_by, windows = trim_decks.search_deck("h", "n", "t", "s.vvp", 1.2, 3.3, counts, 7)
+    deck, pattern, done_by, windows = trim_decks.search_deck("h", "n", "/root/benches/harness.sp", "s.vvp", 1.2, counts, 7)
     assert done_by == pytest.approx(trim_decks.falling_edge(windows[-1][1] + 1))
-    assert f"vvin vin_s 0 {trim_decks.VMID}" in deck
+    assert f"vvin vin_s 0 {VMID}" in deck
     assert 'simulation="ivlng"' in deck and "s.vvp" in deck
-    assert ".temp 27" in deck
+    assert ".temp 27" in deck and "set xtrtol=7" in deck
+    # the step is not held to 2 ns, and no pin or rail is given a starting value
+    assert "tran 20n" in deck and " 0 20n" in deck
+    assert ".ic" not in deck and ".nodeset" not in deck
 
 
-def test_drift_ramp_takes_the_coarse_step():
-    deck, begin = trim_decks.ramp_deck("h", "n", "t", 1.2, 3.3, 19, -40, False, "r.txt")
-    times, values = pwl_of(deck, "vvin")
-    edges = begin + trim_decks.PERIOD * np.arange(60)
-    steps = np.diff(np.interp(edges, times, values))
-    assert np.allclose(steps[steps > 0], trim_decks.DRIFT_STEP, atol=1e-9)
+def test_search_deck_at_the_old_limit():
+    counts = {bit: 10 for bit in range(5)}
+    deck, *_ = trim_decks.search_deck("h", "n", "harness.sp", "s.vvp", 1.2, counts, 7, 2e-9, None)
+    assert "tran 2n" in deck and " 0 2n" in deck and "xtrtol" not in deck
 
 
-def test_ramp_deck_leads_into_ramp():
-    deck, begin = trim_decks.ramp_deck("h", "n", "t", 1.2, 3.3, 19, 27, False, "r.txt")
-    times, values = pwl_of(deck, "vvin")
+def test_tester_pattern_edges():
+    lines = trim_decks.tester_pattern(200e-9).splitlines()
+    times = np.array([float(line.split()[0]) for line in lines])
+    states = [line.split()[1:] for line in lines]
     assert np.all(np.diff(times) > 0)
-    low = trim_decks.VMID - trim_decks.FINE_HALF
-    # lead-in samples at the low end, then 0.5 mV a clock
-    edges = begin + trim_decks.PERIOD * np.arange(6)
-    assert np.interp(edges[:3], times, values) == pytest.approx([low] * 3)
-    assert np.interp(edges[3], times, values) - low == pytest.approx(trim_decks.FINE_STEP, abs=1e-9)
-    assert ".temp 27" in deck
-    # code 19 on the trim pins
-    assert "vtrim4 trim4_d 0 1.2" in deck and "vtrim3 trim3_d 0 0" in deck and "vtrim0 trim0_d 0 1.2" in deck
+    assert states[0] == ["0s", "1s", "0s"]
+    clock = {time: state[0] for time, state in zip(times, states)}
+    falling = [time for time, previous, state in zip(times[1:], states, states[1:]) if previous[0] == "1s" and state[0] == "0s"]
+    assert falling[:3] == pytest.approx([trim_decks.falling_edge(index) for index in range(3)])
+    assert clock[trim_decks.FIRST_EDGE] == "1s"
+    reset = [state[1] for time, state in zip(times, states) if trim_decks.RESET[0] <= time < trim_decks.RESET[1]]
+    assert reset and set(reset) == {"0s"}
 
 
 def write_search_record(path, levels, done_from):
@@ -228,7 +240,7 @@ def write_search_record(path, levels, done_from):
     columns = [time, np.full(len(time), SUPPLY), np.where(time >= done_from, SUPPLY, 0.0)]
     for level in levels:
         columns.append(np.full(len(time), level))
-    names = ["time", "v(vdd)", "v(done_d)", "v(trim4_d)", "v(trim3_d)", "v(trim2_d)", "v(trim1_d)", "v(trim0_d)"]
+    names = ["time", "v(vdd)", "v(done_d)"] + trim_decks.TRIM_NODES[:5]
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="", fmt="%.9e")
     return str(path)
 
@@ -244,41 +256,43 @@ def test_search_not_done_fails(tmp_path):
         trim_bench.search_result(path, 60e-9)
 
 
-def test_windows_from_the_operating_point():
-    rail, windows = trim_bench.conduction_windows((CASES / "trim_full_ramp.log").read_text())
-    assert rail == pytest.approx(1.0)
-    assert windows["quantizer"] == pytest.approx(0.35)
-    assert windows["inverter"] == pytest.approx(0.20)
-
-
-def test_windows_missing_threshold_fails():
-    text = (CASES / "trim_full_ramp.log").read_text()
-    text = "\n".join(line for line in text.splitlines() if "xfp8" not in line or "delvto" in line)
-    with pytest.raises(MeasureError, match="inverter"):
-        trim_bench.conduction_windows(text)
-
-
-def draw_of(text, deck="ramp"):
-    return trim_bench.mismatch_draw(text, deck)
-
-
 def test_same_sample_passes_and_a_different_draw_fails():
-    text = (CASES / "trim_full_ramp.log").read_text()
-    other = text.replace("-1.2500000000e-03", "-1.2600000000e-03")
-    trim_bench.check_same_sample({"search": draw_of(text), "ramp_27": draw_of(text)})
-    with pytest.raises(MeasureError, match="xfn8"):
-        trim_bench.check_same_sample({"search": draw_of(text), "ramp_27": draw_of(other)})
-    with pytest.raises(MeasureError, match="xfn8"):
-        trim_bench.check_same_sample({"search": draw_of(other), "ramp_27": draw_of(text), "ramp_m40": draw_of(text)})
+    text = (CASES / "trim_static.log").read_text()
+    other = text.replace("-2.2500000000e-04", "-2.2600000000e-04")
+    draw = trim_bench.mismatch_draw(text, "static_27")
+    trim_bench.check_same_sample({"search": draw, "static_27": draw})
+    with pytest.raises(MeasureError, match="xmpb"):
+        trim_bench.check_same_sample({"search": draw, "static_27": trim_bench.mismatch_draw(other, "static_27")})
+
+
+def test_bank_witness_must_agree():
+    draw = [1e-4, -2e-4]
+    witness = {"v(xdut.xbank.q8)": 0.01717, "v(xdut.vq)": 0.9174}
+    trim_bench.check_same_sample({"search": draw, "static_27": draw},
+                                 {"search": witness, "static_27": dict(witness)})
+    moved = dict(witness, **{"v(xdut.xbank.q8)": 0.01727})
+    with pytest.raises(MeasureError, match="q8"):
+        trim_bench.check_same_sample({"search": draw, "static_27": draw}, {"search": witness, "static_27": moved})
+    with pytest.raises(MeasureError, match="only one"):
+        trim_bench.check_same_sample({"search": draw}, {"search": witness})
 
 
 def test_deck_without_draw_fails():
+    # a log of the former ramps, which printed the bank's own devices and no xmpb
     text = (CASES / "trim_full_ramp.log").read_text()
-    text = "\n".join(line for line in text.splitlines() if "xmpa" not in line)
-    with pytest.raises(MeasureError, match="xmpa"):
-        draw_of(text)
+    with pytest.raises(MeasureError, match="xmpb"):
+        trim_bench.mismatch_draw(text, "ramp")
     with pytest.raises(MeasureError):
         trim_bench.check_same_sample({})
+
+
+def test_no_bench_names_a_device_in_the_bank():
+    counts = {bit: 10 for bit in range(5)}
+    search, *_ = trim_decks.search_deck("h", "n", "harness.sp", "s.vvp", 1.2, counts, 7)
+    static, _ = trim_decks.static_deck("h", "n", "harness.sp", 27, 1.2, 16, 17, [0.0] * 5)
+    for text in (search, static, (ROOT / "benches" / "bank_dc.sp").read_text()):
+        assert "@n.xdut.xbank" not in text.lower() and "@n.xdut.xq" not in text.lower()
+        assert "@n.xdut.xf" not in text.lower()
 
 
 def test_converter_clock_pulses_only_around_samples():
@@ -325,10 +339,10 @@ def write_timeline_record(path, windows, shift=0):
         code[change] = value
         if bit == 0:
             done[change] = SUPPLY
-    columns = [time, np.full(len(time), SUPPLY), done]
+    columns = [time, np.full(len(time), SUPPLY), done, np.full(len(time), SUPPLY)]
     for bit in range(4, -1, -1):
         columns.append(SUPPLY * ((code >> bit) & 1))
-    names = ["time", "v(vdd)", "v(done_d)", "v(trim4_d)", "v(trim3_d)", "v(trim2_d)", "v(trim1_d)", "v(trim0_d)"]
+    names = ["time", "v(vdd)", "v(done_d)", "v(d3)"] + trim_decks.TRIM_NODES[:5]
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="", fmt="%.9e")
     return str(path)
 
@@ -344,6 +358,16 @@ def test_decisions_off_the_windows_fail(tmp_path, shift):
         trim_bench.search_result(bad, trim_decks.falling_edge(windows[-1][1] + 2), windows)
 
 
+def test_decision_record_and_tester_time(tmp_path):
+    windows = trim_decks.sample_windows({bit: 10 for bit in range(5)}, 7)
+    path = write_timeline_record(tmp_path / "good.txt", windows)
+    samples, codes = trim_bench.decision_record(path, windows)
+    assert samples == ["1111111"] * 5
+    assert codes == [24, 28, 30, 31, 31]
+    expected = trim_decks.falling_edge(windows[-1][1]) - trim_decks.START_HIGH[0]
+    assert trim_bench.tester_time(path) == pytest.approx(expected, abs=3e-9)
+
+
 def test_search_that_did_not_load_fails(tmp_path):
     runner = trim_bench.Runner(str(tmp_path))
     log = open(tmp_path / "search.log", "w")
@@ -354,3 +378,14 @@ def test_search_that_did_not_load_fails(tmp_path):
     process = subprocess.Popen([sys.executable, "-c", "pass"])
     with pytest.raises(MeasureError, match="ngspice failed"):
         runner.finish(("search", process, log), 27.0)
+
+
+def test_slow_ramp_steps_on_clock_edges():
+    points, stop, begin = trim_check.ramp_points(VMID)
+    times, values = zip(*points)
+    edges = begin + 2 * trim_check.PERIOD + trim_check.PERIOD * np.arange(60)
+    steps = np.diff(np.interp(edges, times, values))
+    assert np.allclose(steps[steps > 1e-9], trim_check.RAMP_STEP, atol=1e-9)
+    assert trim_check.RAMP_STEP <= 0.25e-3
+    assert values[0] == pytest.approx(VMID - trim_check.RAMP_HALF)
+    assert values[-1] == pytest.approx(VMID + trim_check.RAMP_HALF)
