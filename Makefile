@@ -48,7 +48,7 @@ trim-check: setup
 	python3 -m measure.trim_check build/trim_check/tt/spec/trim/tt --search || status=1; \
 	signoff sim $(CONFIG) trim --corner ss_cold --samples 0 -j 1 --out build/trim_check/ss_cold; \
 	python3 -m measure.trim_check build/trim_check/ss_cold/spec/trim/ss_cold || status=1; \
-	signoff sim $(CONFIG) trim --corner tt --samples 1 -j 1 --out build/trim_check/sample; \
+	signoff sim $(CONFIG) trim --corner tt --samples 2 -j 1 --out build/trim_check/sample; \
 	python3 -m measure.trim_check build/trim_check/sample/spec/trim/tt_sample_1 || status=1; \
 	exit $$status
 

@@ -195,11 +195,17 @@ def static_transitions(columns):
     return levels
 
 
-def conduction_windows(columns):
-    """Level 8's windows on its quantizer (VIN to q8) and its inverter (q8 to T8)."""
+def conduction_windows(columns, fine=None):
+    """Level 8's windows on its quantizer (VIN to q8) and its inverter (q8 to T8).
+
+    The inverter's is read on the fine sweep about T8 where there is one.
+    """
+    fine = columns if fine is None else fine
     rail = float(np.median(columns["v(xdut.vq)"]))
-    q8 = columns["v(xdut.xbank.q8)"]
-    stages = {"quantizer": (columns["v(vin)"], q8), "inverter": (q8, columns["v(xdut.t8)"])}
+    stages = {
+        "quantizer": (columns["v(vin)"], columns["v(xdut.xbank.q8)"]),
+        "inverter": (fine["v(xdut.xbank.q8)"], fine["v(xdut.t8)"]),
+    }
     windows = {}
     for stage, (stage_in, stage_out) in stages.items():
         try:
@@ -209,15 +215,16 @@ def conduction_windows(columns):
     return rail, windows
 
 
-def static_figures(path, parts, temp, corner_temp):
+def static_figures(path, parts, temp, corner_temp, zoom=None):
     header, rows = read_record(path)
     full = part(header, rows, parts["full"])
     levels = static_transitions(full)
     figures = {"levels": levels, "t8": levels[TARGET_LEVEL - 1], "span": span_lsb(levels)}
     if abs(temp - corner_temp) < 0.01:
         figures["dnl"] = dnl_lsb(levels)
-        figures["rail"], figures["windows"] = conduction_windows(full)
-        figures["gain"] = t8_gain(full, figures["t8"])
+        fine = full if zoom is None else part(*read_record(zoom), (0, None))
+        figures["rail"], figures["windows"] = conduction_windows(full, fine)
+        figures["gain"] = t8_gain(fine, figures["t8"])
     if "next" in parts:
         following = part(header, rows, parts["next"])
         try:
@@ -394,8 +401,10 @@ def run_static(runner, folder, root, header, netlist, vdd, code, temperatures, c
                 next_code = code + 1 if at_trim and code < TOP_CODE else None
                 # the search's first operating point: VMID, and the trim pins low at power-up
                 start = [0.0] * 5 if at_trim else None
+                own = abs(temp - corner_temp) < 0.01
                 text, parts = trim_decks.static_deck(
-                    header, netlist, harness, temp, vdd, code, next_code, start, f"{name}.txt")
+                    header, netlist, harness, temp, vdd, code, next_code, start, f"{name}.txt",
+                    f"{name}_zoom.txt" if own else None)
                 running.append((temp, name, parts, runner.start(name, text)))
             finished = [entry for entry in running if runner.done(entry[3])]
             if not finished:
@@ -404,7 +413,8 @@ def run_static(runner, folder, root, header, netlist, vdd, code, temperatures, c
             running.remove(finished[0])
             temp, name, parts, job = finished[0]
             log_text = runner.finish(job, temp)
-            figures = static_figures(os.path.join(folder, f"{name}.txt"), parts, temp, corner_temp)
+            zoom = os.path.join(folder, f"{name}_zoom.txt") if abs(temp - corner_temp) < 0.01 else None
+            figures = static_figures(os.path.join(folder, f"{name}.txt"), parts, temp, corner_temp, zoom)
             figures["draw"] = mismatch_draw(log_text, name)
             results[temp] = figures
     finally:
@@ -437,6 +447,8 @@ def main():
     draws = {"search": search["draw"]}
     draws.update({f"static_{temperature_name(temp)}": figures["draw"] for temp, figures in static.items()})
     check_same_sample(draws, {"search": search["witness"], "static_27": static[27.0]["witness"]})
+    witness = ", ".join(f"{node} {value:.6f} V" for node, value in search["witness"].items())
+    print(f"trim: search and static_27 agree at VMID with the pins low: {witness}", file=sys.stderr)
 
     at_trim = static[27.0]
     own = static[corner_temp]

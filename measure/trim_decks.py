@@ -20,7 +20,7 @@ SEARCH_TAIL = 2
 # the step may grow to half a trim clock between the converter's bursts
 SEARCH_TMAX = 20e-9
 # XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit,
-# which triples the points of every converter clock; the sweeps run at 7
+# which nearly doubles the points of every converter clock; the sweeps run at 7
 SEARCH_TRTOL = 7
 
 SEARCH_SAVED = ["v(clk)", "v(vdd)", "v(d3)", "v(xdut.vq)", "v(xdut.xbank.q8)"]
@@ -34,6 +34,11 @@ FULL_HIGH = 0.780
 SWEEP_STEP = 1e-3
 FINE_STEP = 0.25e-3
 FINE_HALF = 12e-3
+# level 8's inverter switches within a few millivolts of VIN, where the
+# quantizer's gain of 40 to 90 spreads q8 too thinly for its window; a
+# second sweep of a fifth of an index step covers 7 mV either side of T8
+ZOOM_HALF = 28
+ZOOM_STEP = 0.2
 # the next code's T8 is looked for from 0.5 LSB below the target to 1.5 LSB above
 NEXT_LOW = VMID - 0.5 * LSB
 NEXT_HIGH = VMID + 1.5 * LSB
@@ -126,12 +131,15 @@ def pwl(points):
 
 
 def preamble(title, header, netlist, harness, temp):
-    # the header sets the corner's temperature, and the later .temp wins
+    # the header sets the corner's temperature, and the later .temp wins.
+    # Plain Newton never finds the converter's operating point and gmin
+    # stepping always does, so the first attempt is skipped: 5 s a deck.
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
 .include "{harness}"
 .temp {temp:g}
+.option noopiter
 """
 
 
@@ -191,7 +199,7 @@ def sweep_plan(start_pins, code, next_code, vdd):
     """Corners of the static sweep's index against input and trim pins.
 
     One dc sweep of an index carries the whole plan, since every sweep starts
-    from an operating point that costs as much as 300 points. The plan holds
+    from an operating point that costs as much as 200 points. The plan holds
     VMID with the starting code, moves to the found code, runs the full
     sweep down with 0.25 mV points about T8, and, for a next code, climbs
     through T8 once more with it. Returns the corners and the index ranges
@@ -253,8 +261,12 @@ def index_pwl(corners, column):
     return ", ".join(f"{index}, {value:.7g}" for index, value in kept)
 
 
-def static_deck(header, netlist, harness, temp, vdd, code, next_code=None, start_pins=None, record="static.txt"):
-    """Operating points of the whole converter with the code held and the clock stopped."""
+def static_deck(header, netlist, harness, temp, vdd, code, next_code=None, start_pins=None, record="static.txt",
+                zoom=None):
+    """Operating points of the whole converter with the code held and the clock stopped.
+
+    Given a zoom record, a second sweep with finer steps about T8 is written there.
+    """
     corners, parts = sweep_plan(start_pins, code, next_code, vdd)
     title = f"quatiq static transfer at {temp:g} C, trim code {code}"
     text = preamble(title, header, netlist, harness, temp)
@@ -278,7 +290,16 @@ dc vindex 0 {len(corners) - 1} 1
 set wr_singlescale
 set wr_vecnames
 wrdata {record} {saves}
-.endc
+"""
+    if zoom:
+        first, last = parts["full"]
+        text += f"""meas dc t8_index when v(xdut.t8)=v(xdut.xlatch.tap) fall=1 from={first} to={last - 1}
+let zoom_low = t8_index - {ZOOM_HALF}
+let zoom_high = t8_index + {ZOOM_HALF}
+dc vindex $&zoom_low $&zoom_high {ZOOM_STEP:g}
+wrdata {zoom} {saves}
+"""
+    text += """.endc
 .end
 """
     return text, parts
