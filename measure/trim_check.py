@@ -1,9 +1,4 @@
-"""Checks of the trim bench run once by hand, in a finished run folder of that bench.
-
-The static T8 is compared with a slow 500 MS/s ramp through level 8 with the
-found code, and, given --search, the search is run again at the old 2 ns
-step limit and its code and decisions compared with the bench's own.
-"""
+"""Static T8 of a finished trim run against a slow 500 MS/s ramp, and its search against a 2 ns step limit."""
 
 import argparse
 import glob
