@@ -281,6 +281,31 @@ Start-up stalled at the highest code
 
 In the same run the start-up case at code 31 stopped at tt near 0.53 us with a time step too small at node vddh, with 10 ns steps. With 4 ns steps, as the late-VDD case already takes, it ran through at all five corners with `signoff sim` (peak 1.284 to 1.296 V, settled in 2.43 to 2.85 us), and 7 ns steps gave the same figures at tt.
 
+Search decided its first bit on an unsettled rail
+-------------------------------------------------
+
+The settle counts of the first cut (20, 17, 14, 11 and 7 cycles of 25 MHz) were sized for a faster regulator. After the first step from code 0 to code 16, VQ at tt was still 15 to 18 mV above its final value at the first sample, so every tt sample dropped bit 4 and ended at code 15, one below the bracket in four of them. The settle bench showed that rising steps dip by up to 107 mV, overshoot by 10 to 20 mV near 1 us and decay over about 1.5 us, and that a rising step right after a restart from code 31 is the slowest. The counts are now twice the time after which VQ stays within 2.9 mV at ss_cold (223, 242, 173, 190 and 153 cycles), and a search takes 40.6 us on the tester.
+
+Shorter shunt filters broke the rail impedance
+----------------------------------------------
+
+Cutting the shunt's 1 Mohm gate resistor to about 330 kohm halved the ss_cold settling times to 2.0 to 2.5 us but raised the rail impedance at ff_hot from 7.91 to 10.8 ohm, over its 8 ohm limit, and cutting all three filters read 15.6 ohm. The filters keep the shunt from fighting the main loop below its 0.42 to 0.68 MHz crossover. The rail was kept, and the settle counts were set from its step response instead.
+
+Window extrapolated from the steepest point read the trip
+---------------------------------------------------------
+
+The conduction window was first read by extending sqrt(VQ - vout) and sqrt(vout) from their steepest points. On the ratioed quantizers the steepest point lies in the high-gain region at the trip, so both ends extrapolated to the trip and the window read 0.35 V at tt. The two ends are now solved together from the square-law transfer, on points where the stage gain is at most 1.
+
+Inverter window unresolved at ss_cold
+-------------------------------------
+
+With the quantizer's gain near 90 at ss_cold, a 0.25 mV sweep of VIN left only a few values of q8 across level 8's feed-forward inverter, and its window could not be fitted. A second sweep with finer steps within 7 mV of T8 is run in the deck at the corner's own temperature.
+
+KLU slowed the co-simulated search
+----------------------------------
+
+With the KLU solver the search took over 280 CPU seconds against about 150 with the sparse solver, and for the static sweeps it saved only 0.7 s of each operating point. The sparse solver was kept.
+
 Rows open after three attempts
 ==============================
 

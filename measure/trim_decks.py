@@ -18,7 +18,7 @@ START_HIGH = (6e-9, 66e-9)
 SAMPLE_LEAD = 1
 SEARCH_TAIL = 2
 # the step may grow to half a trim clock between the converter's bursts
-SEARCH_TMAX = 20e-9
+SEARCH_TMAX = 100e-9
 # XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit,
 # which nearly doubles the points of every converter clock; the sweeps run at 7
 SEARCH_TRTOL = 7
@@ -38,7 +38,7 @@ FINE_HALF = 12e-3
 # quantizer's gain of 40 to 90 spreads q8 too thinly for its window; a
 # second sweep of a fifth of an index step covers 7 mV either side of T8
 ZOOM_HALF = 28
-ZOOM_STEP = 0.2
+ZOOM_STEP = 0.4
 # the next code's T8 is looked for from 0.5 LSB below the target to 1.5 LSB above
 NEXT_LOW = VMID - 0.5 * LSB
 NEXT_HIGH = VMID + 1.5 * LSB
