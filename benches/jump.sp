@@ -1,26 +1,8 @@
 quatiq full-scale code jumps at 500 MS/s, code 16
-.include ../spice/quatiq.spice
-
-* supplies and references through their source resistance
-vvddh vddh_s 0 {vddh}
-rvddh vddh_s vddh 0.5
-vvdd vdd_s 0 {vdd}
-rvdd vdd_s vdd 0.5
-vvref vref_s 0 1.2
-rvref vref_s vref 10
-iibias vddh ibias 10u
-ribias vddh ibias 10meg
-
-* trim code 16 from tester pins
-vtrim4 trim4_s 0 {vdd}
-rtrim4 trim4_s trim4 1k
-rtrim3 trim3 0 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+.include harness.sp
+.include code16.sp
 
 vclk clk_s 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
-rclk clk_s clk 50
 
 * two samples at VMID, then for each pair of levels two held samples of each and alternation:
 * +/- 260 mV (codes 0 and 15 at every corner), +/- 90 mV (3 and 12), +/- 10 mV (7 and 8).
@@ -43,15 +25,6 @@ vvin vin_s 0 pwl(0.0n {vmid}
 + 80.0n {vmid+0.01} 80.1n {vmid-0.01} 82.0n {vmid-0.01} 82.1n {vmid+0.01})
 rvin vin_s vin 50
 
-xdut vin clk trim4 trim3 trim2 trim1 trim0 d3 d2 d1 d0 vref ibias vddh vdd 0 quatiq
-cd3 d3 0 10f
-cd2 d2 0 10f
-cd1 d1 0 10f
-cd0 d0 0 10f
-
-* cold leakage leaves nodes nearly floating and the sparse solver's factor
-* time grows tenfold at ss_cold; a 1 Tohm shunt on every node cures it
-.option rshunt=1e12
 * the operating point is lost at sf_cold without a hint for the rail
 .nodeset v(xdut.vq)=1.1
 

@@ -1,44 +1,18 @@
 quatiq power, codes and ENOB with a -1 dBFS sine near Nyquist at the corner's own full scale, 256 samples
-.include ../spice/quatiq.spice
-
-vvddh vddh_s 0 {vddh}
-rvddh vddh_s vddh 0.5
-vvdd vdd_s 0 {vdd}
-rvdd vdd_s vdd 0.5
-vvref vref_s 0 1.2
-rvref vref_s vref 10
-iibias vddh ibias 10u
-ribias vddh ibias 10meg
-
-vtrim4 trim4_s 0 {vdd}
-rtrim4 trim4_s trim4 1k
-rtrim3 trim3 0 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+.include harness.sp
+.include code16.sp
 
 vclk clk_s 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
-rclk clk_s clk 50
 
 * 127 cycles in 256 samples (248.05 MHz); offset and amplitude are set from the span below
 vvin vin_s 0 dc 0.49 sin(0.49 0.1426 248.046875meg 10n)
 rvin vin_s vin 50
 
-xdut vin clk trim4 trim3 trim2 trim1 trim0 d3 d2 d1 d0 vref ibias vddh vdd 0 quatiq
-cd3 d3 0 10f
-cd2 d2 0 10f
-cd1 d1 0 10f
-cd0 d0 0 10f
-
-* cold leakage leaves nodes nearly floating and the sparse solver's factor
-* time grows tenfold at ss_cold; a 1 Tohm shunt on every node cures it
-.option rshunt=1e12
-
 .control
 
 * own span, clock stopped: T1 and T15 where the quantizer outputs cross the latch tap
 save v(xdut.t1) v(xdut.t15) v(xdut.xlatch.tap)
-dc vvin 0.15 0.85 1m
+dc vvin 0.2 0.8 2m
 meas dc span_t1_v when v(xdut.t1)=v(xdut.xlatch.tap) rise=1
 meas dc span_t15_v when v(xdut.t15)=v(xdut.xlatch.tap) rise=1
 
@@ -51,7 +25,7 @@ alter @vvin[sin] = [ $&sine_offset_v $&sine_amplitude_v 248.046875meg 10n ]
 alter vvin dc = $&sine_offset_v
 
 save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) vvddh#branch vvdd#branch vvref#branch vclk#branch v(vddh_s) v(vdd_s) v(vref_s) v(clk_s)
-tran 100p 528n
+tran 200p 528n
 * supply pins only; the bench's clock driver is printed apart
 let supplies = -(v(vddh_s)*vvddh#branch + v(vdd_s)*vvdd#branch + v(vref_s)*vvref#branch)
 let clock = -v(clk_s)*vclk#branch

@@ -1,49 +1,64 @@
-quatiq slow triangle ramp at 500 MS/s, code 16
-.include ../spice/quatiq.spice
-
-* supplies and references through their source resistance
-vvddh vddh_s 0 {vddh}
-rvddh vddh_s vddh 0.5
-vvdd vdd_s 0 {vdd}
-rvdd vdd_s vdd 0.5
-vvref vref_s 0 1.2
-rvref vref_s vref 10
-iibias vddh ibias 10u
-ribias vddh ibias 10meg
-
-* trim code 16 from tester pins
-vtrim4 trim4_s 0 {vdd}
-rtrim4 trim4_s trim4 1k
-rtrim3 trim3 0 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+quatiq rising ramp at 500 MS/s over the corner's own span, code 16
+.include harness.sp
+.include code16.sp
 
 * 500 MHz clock, 50 ps edges
 vclk clk_s 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
-rclk clk_s clk 50
 
-* triangle from 0.26 to 0.78 V at 4 mV a sample, from 50 ohm; it reaches
-* 2 LSB beyond the widest span measured (T1 0.304 V and T15 0.738 V at ff_hot)
-vvin vin_s 0 pwl(0 0.26 20n 0.26 280n 0.78 540n 0.26 546n 0.26)
+* held for four samples, then rising; the ends and slope are set from the static span below
+vvin vin_s 0 dc 0.49 pwl(0 0.24 8n 0.24 288n 0.74)
 rvin vin_s vin 50
 
-xdut vin clk trim4 trim3 trim2 trim1 trim0 d3 d2 d1 d0 vref ibias vddh vdd 0 quatiq
-cd3 d3 0 10f
-cd2 d2 0 10f
-cd1 d1 0 10f
-cd0 d0 0 10f
-
-* cold leakage leaves nodes nearly floating and the sparse solver's factor
-* time grows tenfold at ss_cold; a 1 Tohm shunt on every node cures it
-.option rshunt=1e12
-
 .control
-save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.vq)
-tran 200p 546n
-meas tran vq_mean_v avg v(xdut.vq) from=20n to=540n
 set wr_singlescale
 set wr_vecnames
+
+* static transitions, clock stopped: where each feed-forward output crosses the latch tap
+save v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15) v(xdut.xlatch.tap)
+dc vvin 0.2 0.8 4m
+meas dc static_t1_v when v(xdut.t1)=v(xdut.xlatch.tap) rise=1
+meas dc static_t2_v when v(xdut.t2)=v(xdut.xlatch.tap) rise=1
+meas dc static_t3_v when v(xdut.t3)=v(xdut.xlatch.tap) rise=1
+meas dc static_t4_v when v(xdut.t4)=v(xdut.xlatch.tap) rise=1
+meas dc static_t5_v when v(xdut.t5)=v(xdut.xlatch.tap) rise=1
+meas dc static_t6_v when v(xdut.t6)=v(xdut.xlatch.tap) rise=1
+meas dc static_t7_v when v(xdut.t7)=v(xdut.xlatch.tap) rise=1
+meas dc static_t8_v when v(xdut.t8)=v(xdut.xlatch.tap) rise=1
+meas dc static_t9_v when v(xdut.t9)=v(xdut.xlatch.tap) rise=1
+meas dc static_t10_v when v(xdut.t10)=v(xdut.xlatch.tap) rise=1
+meas dc static_t11_v when v(xdut.t11)=v(xdut.xlatch.tap) rise=1
+meas dc static_t12_v when v(xdut.t12)=v(xdut.xlatch.tap) rise=1
+meas dc static_t13_v when v(xdut.t13)=v(xdut.xlatch.tap) rise=1
+meas dc static_t14_v when v(xdut.t14)=v(xdut.xlatch.tap) rise=1
+meas dc static_t15_v when v(xdut.t15)=v(xdut.xlatch.tap) rise=1
+compose static_levels values $&static_t1_v $&static_t2_v $&static_t3_v $&static_t4_v $&static_t5_v $&static_t6_v $&static_t7_v $&static_t8_v $&static_t9_v $&static_t10_v $&static_t11_v $&static_t12_v $&static_t13_v $&static_t14_v $&static_t15_v
+compose upper values $&static_t2_v $&static_t3_v $&static_t4_v $&static_t5_v $&static_t6_v $&static_t7_v $&static_t8_v $&static_t9_v $&static_t10_v $&static_t11_v $&static_t12_v $&static_t13_v $&static_t14_v $&static_t15_v
+compose lower values $&static_t1_v $&static_t2_v $&static_t3_v $&static_t4_v $&static_t5_v $&static_t6_v $&static_t7_v $&static_t8_v $&static_t9_v $&static_t10_v $&static_t11_v $&static_t12_v $&static_t13_v $&static_t14_v
+let narrowest_width_v = vecmin(upper - lower)
+echo "narrowest_width_v = $&narrowest_width_v"
+
+* Three samples in the narrowest code. The sampled transitions lag the
+* static ones by about one sample step on the rising ramp, and the measure
+* wants 1 LSB of ramp beyond them, so the ends lie 25 mV and one step below
+* T1 and 25 mV and two steps above T15.
+let ramp_step = narrowest_width_v / 3
+let ramp_low = static_t1_v - 25m - ramp_step
+let ramp_high = static_t15_v + 25m + 2 * ramp_step
+let ramp_samples = ceil((ramp_high - ramp_low) / ramp_step)
+let ramp_end = 8n + 2n * ramp_samples
+let ramp_stop = ramp_end + 3n
+echo "ramp_samples = $&ramp_samples"
+* kept as variables, since the vectors of the dc plot are out of reach after a tran
+set ramp_low = "$&ramp_low"
+set ramp_high = "$&ramp_high"
+set ramp_end = "$&ramp_end"
+set ramp_stop = "$&ramp_stop"
+alter vvin dc = $ramp_low
+alter @vvin[pwl] = [ 0 $ramp_low 8n $ramp_low $ramp_end $ramp_high ]
+
+save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.vq)
+tran 200p $ramp_stop
+meas tran vq_mean_v avg v(xdut.vq) from=8n to=$ramp_end
 wrdata ramp.txt v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) v(xdut.vq)
 .endc
 .end

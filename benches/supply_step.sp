@@ -1,46 +1,26 @@
 quatiq rail and output words through VDDH steps of 0.3 V in 10 ns, 500 MHz clock
-.include ../spice/quatiq.spice
-
-* step from the corner's VDDH towards the middle of 2.7 to 3.6 V
-.param dvddh = 'vddh < 3.15 ? 0.3 : -0.3'
-
-* supplies and references through their source resistance
-vvddh vddh_s 0 pwl(0 {vddh} 20n {vddh} 30n {vddh + dvddh} 70n {vddh + dvddh} 80n {vddh})
-rvddh vddh_s vddh 0.5
-vvdd vdd_s 0 {vdd}
-rvdd vdd_s vdd 0.5
-vvref vref_s 0 1.2
-rvref vref_s vref 10
-iibias vddh ibias 10u
-ribias vddh ibias 10meg
-
-* trim code 16 from tester pins
-vtrim4 trim4_s 0 {vdd}
-rtrim4 trim4_s trim4 1k
-rtrim3 trim3 0 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+.include harness.sp
+.include code16.sp
 
 * 500 MHz clock at core levels from 50 ohm
 vclk clk_s 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
-rclk clk_s clk 50
 
 * VIN held half an LSB above VMID
 vvin vin_s 0 0.5
 rvin vin_s vin 50
 
-xdut vin clk trim4 trim3 trim2 trim1 trim0 d3 d2 d1 d0 vref ibias vddh vdd 0 quatiq
-cd3 d3 0 10f
-cd2 d2 0 10f
-cd1 d1 0 10f
-cd0 d0 0 10f
-
-* cold leakage leaves nodes nearly floating and the sparse solver's factor
-* time grows tenfold at ss_cold; a 1 Tohm shunt on every node cures it
-.option rshunt=1e12
-
+* The step goes from the corner's VDDH towards the middle of 2.7 to 3.6 V.
+* The board's VDDH source is turned into a PWL here, from its own DC value.
 .control
+let vddh_low = @vvddh[dc]
+let vddh_step = vddh_low + 0.3
+if vddh_low > 3.15
+  let vddh_step = vddh_low - 0.3
+end
+set vddh_low = "$&vddh_low"
+set vddh_step = "$&vddh_step"
+alter @vvddh[pwl] = [ 0 $vddh_low 20n $vddh_low 30n $vddh_step 70n $vddh_step 80n $vddh_low ]
+
 save vddh xdut.vq d3 d2 d1 d0
 set wr_singlescale
 set wr_vecnames

@@ -4,11 +4,13 @@ import sys
 
 import numpy as np
 
-from measure.codes import LSB, MeasureError
+from measure.codes import MeasureError
+from measure.levels import LSB
 from measure.sampling import BITS, converter_samples, load_record, record_columns
 
 LEVEL = 8
-RAMP_SAMPLES = 24
+SLOW_SAMPLES = 9
+FAST_SAMPLES = 12
 
 
 def transition(vin, codes, level=LEVEL):
@@ -29,7 +31,7 @@ def transition(vin, codes, level=LEVEL):
     return 0.5 * (vin[i] + vin[i + 1])
 
 
-def ramp_samples(name, start, samples=RAMP_SAMPLES):
+def ramp_samples(name, start, samples):
     header, rows = load_record(name)
     time, vin, clock, vdd = record_columns(header, rows, ["time", "v(vin)", "v(clk)", "v(vdd)"])
     bits = record_columns(header, rows, BITS)
@@ -41,8 +43,8 @@ def ramp_samples(name, start, samples=RAMP_SAMPLES):
 
 
 def main():
-    slow = transition(*ramp_samples("clockrate_slow.txt", 80e-9))
-    fast = transition(*ramp_samples("clockrate_fast.txt", 20e-9))
+    slow = transition(*ramp_samples("clockrate_slow.txt", 80e-9, SLOW_SAMPLES))
+    fast = transition(*ramp_samples("clockrate_fast.txt", 20e-9, FAST_SAMPLES))
     print(f"t8_25mhz_v = {slow:.5f}")
     print(f"t8_500mhz_v = {fast:.5f}")
     print(f"t8_clock_shift_lsb = {abs(fast - slow) / LSB:.4f}")

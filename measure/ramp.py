@@ -1,48 +1,43 @@
-"""Codes, order and transitions of the slow triangle ramp."""
+"""Codes, order and transitions of the slow rising ramp."""
 
 import sys
 
 import numpy as np
 
-from measure.codes import LSB, MeasureError, codes_seen, dnl_lsb, reversals, span_lsb, transitions
+from measure.codes import MeasureError, codes_seen, dnl_lsb, reversals, span_lsb, transitions
+from measure.levels import LSB
 from measure.sampling import BITS, converter_samples, load_record, record_columns
 
 # the first samples are taken before the ramp moves
 LEAD_SAMPLES = 4
-MARGIN_LSB = 2.0
+# the end codes get at least one code width of ramp, as every other code does
+MARGIN_LSB = 1.0
 
 
-def split_halves(vin, codes):
-    peak = int(np.argmax(vin))
-    if peak < 2 or peak > len(vin) - 3:
-        raise MeasureError("the record is not a triangle")
-    return (vin[: peak + 1], codes[: peak + 1]), (vin[peak:], codes[peak:])
+def check_rising(vin):
+    steps = np.diff(vin)
+    if len(vin) < 3 or vin[-1] <= vin[0] or np.any(steps < -1e-6):
+        raise MeasureError("the record is not a rising ramp")
 
 
 def figures(vin, codes):
-    (vin_up, codes_up), (vin_down, codes_down) = split_halves(vin, codes)
-    result = {
-        "codes": min(codes_seen(codes_up), codes_seen(codes_down)),
-        "reversals": reversals(codes_up, rising=True) + reversals(codes_down, rising=False),
-    }
+    vin = np.asarray(vin, dtype=float)
+    codes = np.asarray(codes)
+    check_rising(vin)
+    result = {"codes": codes_seen(codes), "reversals": reversals(codes, rising=True)}
     if result["codes"] == 16:
-        rising = transitions(vin_up, codes_up, rising=True)
-        falling = transitions(vin_down, codes_down, rising=False)
-        margin = min(
-            min(rising[0], falling[0]) - max(vin_up[0], vin_down[-1]),
-            min(vin_up[-1], vin_down[0]) - max(rising[-1], falling[-1])) / LSB
+        levels = transitions(vin, codes, rising=True)
+        margin = min(levels[0] - vin[0], vin[-1] - levels[-1]) / LSB
         if margin < MARGIN_LSB:
             raise MeasureError(f"the ramp reaches only {margin:.2f} LSB beyond T1 or T15")
         result.update({
             "margin_lsb": margin,
-            "t8_rise_v": rising[7],
-            "t8_fall_v": falling[7],
-            "t1_rise_v": rising[0],
-            "t15_rise_v": rising[14],
-            "span_rise_lsb": span_lsb(rising),
-            "span_fall_lsb": span_lsb(falling),
-            "dnl_rise_lsb": dnl_lsb(rising),
-            "hysteresis_lsb": float(np.max(np.abs(rising - falling)) / LSB),
+            "narrowest_code_samples": float(np.min(np.diff(levels)) / np.max(np.diff(vin))),
+            "t8_rise_v": levels[7],
+            "t1_rise_v": levels[0],
+            "t15_rise_v": levels[14],
+            "span_rise_lsb": span_lsb(levels),
+            "dnl_rise_lsb": dnl_lsb(levels),
         })
     return result
 

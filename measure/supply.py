@@ -8,7 +8,7 @@ from measure.codes import LSB, MeasureError, crossing
 from measure.sampling import BITS, converter_samples, load_record, record_columns
 
 POINTS = ["2.7 V, 1.08 V", "2.7 V, 1.32 V", "3.6 V, 1.08 V", "3.6 V, 1.32 V", "3.3 V, 1.2 V"]
-LEAD_SAMPLES = 4
+LEAD_SAMPLES = 2
 
 
 def level_crossing(vin, codes, level=8):

@@ -32,11 +32,12 @@ def test_no_single_crossing_fails(codes):
         clockrate.transition(vin, codes)
 
 
-def ramp_record(folder, name, period, start, trip):
+def ramp_record(folder, name, period, start, trip, samples):
     step = period / 40
-    edges = 1e-9 + period * np.arange(int((start + 27 * period) / period))
+    edges = 1e-9 + period * np.arange(int((start + (samples + 3) * period) / period))
     time = np.arange(0, edges[-1] + 2 * period, step)
-    vin = np.interp(time, [0, start, start + 24 * period], [trip - 0.006, trip - 0.006, trip + 0.006])
+    low, high = trip - 0.002, trip - 0.002 + 0.0005 * samples
+    vin = np.interp(time, [0, start, start + samples * period], [low, low, high])
     clock = np.where((time >= 1e-9) & (((time - 1e-9) % period) < period / 2), VDD, 0.0)
     sampled = np.interp(edges, time, vin)
     codes = np.where(sampled >= trip, 8, 7)
@@ -54,8 +55,8 @@ def run_main(folder):
 
 @pytest.mark.parametrize("slow_trip, fast_trip", [(0.4900, 0.4950), (0.4950, 0.4900)])
 def test_written_records_give_the_shift(tmp_path, slow_trip, fast_trip):
-    ramp_record(tmp_path, "clockrate_slow.txt", 40e-9, 80e-9, slow_trip)
-    ramp_record(tmp_path, "clockrate_fast.txt", 2e-9, 20e-9, fast_trip)
+    ramp_record(tmp_path, "clockrate_slow.txt", 40e-9, 80e-9, slow_trip, clockrate.SLOW_SAMPLES)
+    ramp_record(tmp_path, "clockrate_fast.txt", 2e-9, 20e-9, fast_trip, clockrate.FAST_SAMPLES)
     result = run_main(tmp_path)
     assert result.returncode == 0, result.stderr
     shift = float(result.stdout.split("t8_clock_shift_lsb = ")[1].split()[0])
@@ -63,7 +64,7 @@ def test_written_records_give_the_shift(tmp_path, slow_trip, fast_trip):
 
 
 def test_missing_record_fails(tmp_path):
-    ramp_record(tmp_path, "clockrate_slow.txt", 40e-9, 80e-9, 0.49)
+    ramp_record(tmp_path, "clockrate_slow.txt", 40e-9, 80e-9, 0.49, clockrate.SLOW_SAMPLES)
     result = run_main(tmp_path)
     assert result.returncode != 0
     assert "t8_clock_shift_lsb" not in result.stdout

@@ -1,4 +1,4 @@
-"""The ripple and start-up decks retype the top level; check each part against spice/quatiq.spice."""
+"""Whole-converter decks share the test board; the ripple and start-up decks retype the top level."""
 
 import pathlib
 import re
@@ -7,6 +7,11 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RETYPED = ["benches/ripple.sp", "benches/startup.sp"]
+BOARD = ["benches/harness.sp", "benches/code16.sp"]
+WHOLE_CONVERTER = [
+    "benches/ramp.sp", "benches/supply.sp", "benches/power.sp", "benches/clockrate.sp",
+    "benches/jump.sp", "benches/loop.sp", "benches/overrange.sp", "benches/supply_step.sp",
+]
 # parts of the top level that the retyped decks leave out, with the reason
 LEFT_OUT = {
     "xlatch": "latch slices and clock buffers, idle with the clock stopped; their VQ/2 divider is retyped",
@@ -76,3 +81,37 @@ def test_retyped_deck_loads_the_rail_with_the_latch_divider(deck):
 
 def test_every_left_out_part_is_in_the_top_level():
     assert set(LEFT_OUT) <= set(top_parts())
+
+
+def includes(text):
+    return [line.split()[1] for line in text.splitlines() if line.lower().startswith(".include")]
+
+
+def board_parts():
+    parts = {}
+    for path in BOARD:
+        parts.update(elements((ROOT / path).read_text()))
+    return parts
+
+
+def test_board_holds_the_converter_and_its_pins():
+    text = (ROOT / "benches/harness.sp").read_text()
+    assert includes(text) == ["../spice/quatiq.spice"]
+    parts = elements(text)
+    assert parts["xdut"][-1] == "quatiq"
+    assert parts["rclk"] == ["clk_s", "clk", "50"]
+    assert ".option rshunt=1e12" in text.lower()
+    code = elements((ROOT / "benches/code16.sp").read_text())
+    assert code["vtrim4"] == ["trim4_s", "0", "{vdd}"]
+    assert all(code[f"vtrim{bit}"] == [f"trim{bit}_s", "0", "0"] for bit in range(4))
+
+
+@pytest.mark.parametrize("deck", WHOLE_CONVERTER)
+def test_whole_converter_deck_uses_the_board(deck):
+    text = (ROOT / deck).read_text()
+    assert includes(text) == ["harness.sp", "code16.sp"], f"{deck} does not include the board at code 16"
+    parts = elements(text)
+    retyped = sorted(set(parts) & set(board_parts()))
+    assert not retyped, f"{deck} retypes {retyped} of the board"
+    clocks = [name for name, words in parts.items() if name.startswith("v") and words[0] == "clk_s"]
+    assert len(clocks) == 1, f"{deck} drives clk_s from {clocks}"

@@ -11,58 +11,56 @@ PERIOD = 2e-9
 VDD = 1.2
 
 
-def triangle(samples, low=VMID - 0.26, high=VMID + 0.26):
-    half = np.linspace(low, high, samples)
-    return np.concatenate([half, half[::-1][1:]])
+def rising(samples, low=VMID - 0.26, high=VMID + 0.26):
+    return np.linspace(low, high, samples)
 
 
-def test_clean_triangle():
-    vin = triangle(261)
+def test_clean_ramp():
+    vin = rising(261)
     result = ramp.figures(vin, np.searchsorted(LEVELS, vin, side="right"))
     assert result["codes"] == 16
     assert result["reversals"] == 0
     assert result["span_rise_lsb"] == pytest.approx(14.0, abs=0.2)
     assert result["t8_rise_v"] == pytest.approx(VMID, abs=0.0021)
+    assert result["narrowest_code_samples"] == pytest.approx(10.0, abs=1.01)
 
 
 def test_margin_beyond_the_end_levels():
-    vin = triangle(261)
+    vin = rising(261)
     result = ramp.figures(vin, np.searchsorted(LEVELS, vin, side="right"))
     # T1 at 0.34 V, T15 at 0.62 V, ramp from 0.22 to 0.74 V
     assert result["margin_lsb"] == pytest.approx(6.0, abs=0.1)
 
 
-@pytest.mark.parametrize("low, high", [(VMID - 0.17, VMID + 0.26), (VMID - 0.26, VMID + 0.17)])
-def test_ramp_short_of_2_lsb_beyond_either_end_fails(low, high):
-    vin = triangle(261, low, high)
+@pytest.mark.parametrize("low, high", [(VMID - 0.15, VMID + 0.26), (VMID - 0.26, VMID + 0.15)])
+def test_ramp_short_of_1_lsb_beyond_either_end_fails(low, high):
+    vin = rising(261, low, high)
     with pytest.raises(c.MeasureError, match="LSB beyond"):
         ramp.figures(vin, np.searchsorted(LEVELS, vin, side="right"))
 
 
-def test_stuck_falling_half_is_seen():
-    # a latch that keeps its state on a falling input reads right while rising only
-    vin = triangle(261)
+def test_missing_code_is_counted():
+    vin = rising(261)
     codes = np.searchsorted(LEVELS, vin, side="right")
-    peak = int(np.argmax(vin))
-    codes[peak:] = np.maximum.accumulate(codes[peak:])
-    result = ramp.figures(vin, codes)
-    assert result["codes"] == 1
+    codes[codes == 9] = 10
+    assert ramp.figures(vin, codes)["codes"] == 15
 
 
-def test_reversal_in_each_half_counts():
-    vin = triangle(261)
+def test_each_reversal_counts():
+    vin = rising(261)
     codes = np.searchsorted(LEVELS, vin, side="right")
-    up = int(np.flatnonzero(codes == 9)[0])
-    codes[up] = 7
+    codes[int(np.flatnonzero(codes == 9)[0])] = 7
     assert ramp.figures(vin, codes)["reversals"] == 1
-    down = len(codes) - 1 - int(np.flatnonzero(codes[::-1] == 5)[0])
-    codes[down] = 6 + 1
+    codes[int(np.flatnonzero(codes == 4)[-1])] = 2
     assert ramp.figures(vin, codes)["reversals"] == 2
 
 
-def test_record_that_is_no_triangle_fails():
-    vin = np.linspace(0.2, 0.8, 100)
-    with pytest.raises(c.MeasureError):
+@pytest.mark.parametrize("vin", [
+    np.concatenate([np.linspace(0.2, 0.8, 60), np.linspace(0.8, 0.2, 60)[1:]]),
+    np.linspace(0.8, 0.2, 100),
+])
+def test_record_that_is_no_rising_ramp_fails(vin):
+    with pytest.raises(c.MeasureError, match="rising ramp"):
         ramp.figures(vin, np.searchsorted(LEVELS, vin, side="right"))
 
 
