@@ -13,11 +13,14 @@ rvin vin_s vin 50
 * the operating point is lost at sf_cold without a hint for the rail
 .nodeset v(xdut.vq)=1.1
 
+* The rail's peaks come within 5 ns of each input edge. A 0.5 ns step limit
+* lets the holds go by in few points, and the edges set their own breakpoints.
+
 .control
 save vin xdut.vq
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 180n 0 0.1n
+tran 0.1n 180n 0 0.5n
 wrdata overrange.txt v(vin) v(xdut.vq)
 .endc
 .end

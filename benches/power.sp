@@ -25,7 +25,7 @@ alter @vvin[sin] = [ $&sine_offset_v $&sine_amplitude_v 248.046875meg 10n ]
 alter vvin dc = $&sine_offset_v
 
 save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0) vvddh#branch vvdd#branch vvref#branch vclk#branch v(vddh_s) v(vdd_s) v(vref_s) v(clk_s)
-tran 200p 528n
+tran 100p 528n
 * supply pins only; the bench's clock driver is printed apart
 let supplies = -(v(vddh_s)*vvddh#branch + v(vdd_s)*vvdd#branch + v(vref_s)*vvref#branch)
 let clock = -v(clk_s)*vclk#branch

@@ -13,7 +13,9 @@ rvin vin_s vin 50
 set wr_singlescale
 set wr_vecnames
 
-* static transitions, clock stopped: where each feed-forward output crosses the latch tap
+* Static transitions, clock stopped, where each feed-forward output crosses
+* the latch tap. The 4 mV sweep places them to within 1 mV, which is enough
+* for the ends and the slope of the ramp.
 save v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15) v(xdut.xlatch.tap)
 dc vvin 0.2 0.8 4m
 meas dc static_t1_v when v(xdut.t1)=v(xdut.xlatch.tap) rise=1
@@ -31,7 +33,6 @@ meas dc static_t12_v when v(xdut.t12)=v(xdut.xlatch.tap) rise=1
 meas dc static_t13_v when v(xdut.t13)=v(xdut.xlatch.tap) rise=1
 meas dc static_t14_v when v(xdut.t14)=v(xdut.xlatch.tap) rise=1
 meas dc static_t15_v when v(xdut.t15)=v(xdut.xlatch.tap) rise=1
-compose static_levels values $&static_t1_v $&static_t2_v $&static_t3_v $&static_t4_v $&static_t5_v $&static_t6_v $&static_t7_v $&static_t8_v $&static_t9_v $&static_t10_v $&static_t11_v $&static_t12_v $&static_t13_v $&static_t14_v $&static_t15_v
 compose upper values $&static_t2_v $&static_t3_v $&static_t4_v $&static_t5_v $&static_t6_v $&static_t7_v $&static_t8_v $&static_t9_v $&static_t10_v $&static_t11_v $&static_t12_v $&static_t13_v $&static_t14_v $&static_t15_v
 compose lower values $&static_t1_v $&static_t2_v $&static_t3_v $&static_t4_v $&static_t5_v $&static_t6_v $&static_t7_v $&static_t8_v $&static_t9_v $&static_t10_v $&static_t11_v $&static_t12_v $&static_t13_v $&static_t14_v
 let narrowest_width_v = vecmin(upper - lower)

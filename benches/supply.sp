@@ -17,7 +17,7 @@ set wr_vecnames
 * centre the ramps. It moves by less than 0.01 mV over the supply points.
 save v(vin) v(xdut.t8) v(xdut.vq)
 alter vramp pwl = [ 0 0 1n 0 ]
-dc voffset 0.38 0.6 4m
+dc voffset 0.38 0.6 2m
 meas dc static find v(vin) when v(xdut.t8)=v(xdut.vq)/2 cross=1
 alter voffset dc = $&static
 

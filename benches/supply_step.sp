@@ -21,10 +21,12 @@ set vddh_low = "$&vddh_low"
 set vddh_step = "$&vddh_step"
 alter @vvddh[pwl] = [ 0 $vddh_low 20n $vddh_low 30n $vddh_step 70n $vddh_step 80n $vddh_low ]
 
+* The rail's peaks come within 15 ns of the end of each step, so the record
+* ends 24 ns after the second.
 save vddh xdut.vq d3 d2 d1 d0
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 120n 0 0.1n
+tran 0.1n 104n 0 0.2n
 wrdata supply_step.txt v(vddh) v(xdut.vq) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end
