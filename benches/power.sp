@@ -12,7 +12,7 @@ rvin vin_s vin 50
 
 * own span, clock stopped: T1 and T15 where the quantizer outputs cross the latch tap
 save v(xdut.t1) v(xdut.t15) v(xdut.xlatch.tap)
-dc vvin 0.2 0.8 2m
+dc vvin 0.15 0.85 1m
 meas dc span_t1_v when v(xdut.t1)=v(xdut.xlatch.tap) rise=1
 meas dc span_t15_v when v(xdut.t15)=v(xdut.xlatch.tap) rise=1
 
