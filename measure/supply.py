@@ -4,7 +4,8 @@ import sys
 
 import numpy as np
 
-from measure.codes import LSB, MeasureError, crossing
+from measure.codes import MeasureError, crossing
+from measure.levels import LSB
 from measure.sampling import BITS, converter_samples, load_record, record_columns
 
 POINTS = ["2.7 V, 1.08 V", "2.7 V, 1.32 V", "3.6 V, 1.08 V", "3.6 V, 1.32 V", "3.3 V, 1.2 V"]

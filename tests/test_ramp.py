@@ -3,15 +3,16 @@ import pytest
 
 from measure import codes as c
 from measure import ramp
+from measure.levels import LSB
 from measure.sampling import converter_samples, rising_edges
 
-VMID = 0.48
-LEVELS = VMID + (np.arange(1, 16) - 8) * c.LSB
+MIDDLE = 0.48
+LEVELS = MIDDLE + (np.arange(1, 16) - 8) * LSB
 PERIOD = 2e-9
 VDD = 1.2
 
 
-def rising(samples, low=VMID - 0.26, high=VMID + 0.26):
+def rising(samples, low=MIDDLE - 0.26, high=MIDDLE + 0.26):
     return np.linspace(low, high, samples)
 
 
@@ -21,7 +22,7 @@ def test_clean_ramp():
     assert result["codes"] == 16
     assert result["reversals"] == 0
     assert result["span_rise_lsb"] == pytest.approx(14.0, abs=0.2)
-    assert result["t8_rise_v"] == pytest.approx(VMID, abs=0.0021)
+    assert result["t8_rise_v"] == pytest.approx(MIDDLE, abs=0.0021)
     assert result["narrowest_code_samples"] == pytest.approx(10.0, abs=1.01)
 
 
@@ -32,7 +33,7 @@ def test_margin_beyond_the_end_levels():
     assert result["margin_lsb"] == pytest.approx(6.0, abs=0.1)
 
 
-@pytest.mark.parametrize("low, high", [(VMID - 0.15, VMID + 0.26), (VMID - 0.26, VMID + 0.15)])
+@pytest.mark.parametrize("low, high", [(MIDDLE - 0.15, MIDDLE + 0.26), (MIDDLE - 0.26, MIDDLE + 0.15)])
 def test_ramp_short_of_1_lsb_beyond_either_end_fails(low, high):
     vin = rising(261, low, high)
     with pytest.raises(c.MeasureError, match="LSB beyond"):
