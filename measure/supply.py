@@ -4,11 +4,12 @@ import sys
 
 import numpy as np
 
-from measure.codes import LSB, MeasureError, crossing
+from measure.codes import MeasureError, crossing
+from measure.levels import LSB
 from measure.sampling import BITS, converter_samples, load_record, record_columns
 
 POINTS = ["2.7 V, 1.08 V", "2.7 V, 1.32 V", "3.6 V, 1.08 V", "3.6 V, 1.32 V", "3.3 V, 1.2 V"]
-LEAD_SAMPLES = 4
+LEAD_SAMPLES = 2
 
 
 def level_crossing(vin, codes, level=8):

@@ -211,7 +211,7 @@ def test_search_deck_holds_target():
     assert 'simulation="ivlng"' in deck and "s.vvp" in deck
     assert ".temp 27" in deck and "set xtrtol=7" in deck
     # the step is not held to 2 ns, and no pin or rail is given a starting value
-    assert "tran 20n" in deck and " 0 20n" in deck
+    assert "tran 100n" in deck and " 0 100n" in deck
     assert ".ic" not in deck and ".nodeset" not in deck
 
 
