@@ -29,19 +29,55 @@ Operating conditions
 Transfer
 --------
 
-Transition k lies at VMID + (k - 8) LSB at tt after trim, with LSB = 20 mV. The span follows the quantizers' conduction window and therefore process and temperature. Full scale at a corner is the converter's own, 16/14 (T15 - T1), and the receiver's gain loop sets the input to it. The ramp bench at 4 mV a sample read T15 - T1 as 14.0 LSB at tt, 9.2 at ss_cold, 19.6 at ff_hot, 11.6 at sf_cold and 11.4 at fs_cold (sign-off run of commit 184403c, schematic, rising half, code 16, with the rail moving as described in the README).
+Transition k lies at VMID + (k - 8) LSB at tt after trim, with LSB = 20 mV. The span follows the quantizers' conduction window and therefore process and temperature. Full scale at a corner is the converter's own, 16/14 (T15 - T1), and the receiver's gain loop sets the input to it. The trim bench reads the span T15 - T1 from the static transfer with the trimmed code held (sign-off run of commit 2b3fcf5, schematic):
+
+.. list-table:: Span T15 - T1 after trim, in LSB of 20 mV
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - -40 C
+     - 27 C
+     - 105 C
+   * - tt
+     - 16
+     - 11.46
+     - 14.00
+     - 17.39
+   * - ss
+     - 16
+     - 9.27
+     - 11.74
+     - 15.07
+   * - ff
+     - 15
+     - 13.37
+     - 15.95
+     - 19.37
+   * - sf
+     - 12
+     - 10.45
+     - 13.00
+     - 16.40
+   * - fs
+     - 20
+     - 12.47
+     - 14.98
+     - 18.35
+
+The ss, sf and fs rows are at 2.7 V and 1.08 V, the ff row at 3.6 V and 1.32 V, tt at 3.3 V and 1.2 V. The trim holds level 8 at 27 C; over -40 to 105 C it moves by up to 0.90 LSB (ff, 105 C).
 
 Production trim
 ---------------
 
 The trim code is found once per part at 27 C by the trim search (rtl/trim_search.sv), which runs on the tester's clock and reads the converter's MSB (D3).
 
-1. Power the part and apply VREF and IBIAS. VQ settles within 2.5 us of VDDH reaching 2.7 V (start-up bench, 2.0 to 2.3 us at the five corners, schematic).
+1. Power the part and apply VREF and IBIAS. VQ settles within 3 us of VDDH reaching 2.7 V (start-up bench, 2.43 to 2.85 us at the five corners, sign-off run of commit 2b3fcf5, schematic).
 2. Hold VIN at VMID = 0.490 V from a 50 ohm source.
-3. Drive CLK at 25 MHz. The search's settle counts are in cycles of this clock.
+3. Clock the search at 25 MHz, and CLK from the same clock, rising where the search's clock rises. The search's settle counts are in cycles of this clock. The trim bench clocks CLK only for the sample before each of the search's samples and for the samples themselves, and stops it while VQ settles; a CLK that runs throughout the search was not simulated.
 4. Release the search's reset and pulse start across at least one falling clock edge. The search starts at code 16 and decides one bit at a time, MSB first. After each trial step it waits for VQ to settle (223, 242, 173, 190 and 153 clocks for bits 4 to 0) and takes the majority of 7 samples of D3. A bit is kept when D3 reads high, since a higher code raises VQ and the levels. Each count is twice the time after which VQ stays within a quarter of a trim step (2.9 mV) of its final value at ss_cold, the slowest corner, for every step that the bit's trial makes (settle bench, schematic).
 5. After 1016 clocks (40.6 us) done is asserted. Store trim[4:0] and apply it to TRIM[4:0] in use.
 
 A successive approximation on a fixed target ends on the bracketing code: with the stored code, T8 lies below VMID, and with the next code above it. The error after trim is therefore up to one trim step.
 
-One trim code moves level 8 by about 5 mV (0.28 LSB) at tt, and the 32 codes move VQ by about +/- 160 mV about its untrimmed value.
+One trim code moves level 8 by 5.75 to 5.84 mV (0.29 LSB) at the five corners (trim bench, static, 27 C, sign-off run of commit 2b3fcf5, schematic), and the 32 codes move VQ by about +/- 160 mV about its untrimmed value. The search ended on codes 12 to 20 at the five corners, within 0.154 LSB of VMID, and on codes 15 and 16 in eight mismatch samples at tt, within 0.269 LSB.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, by reading and hand calculation, and then a second time against the specification. Each finding below is a case that the reviewers worked through and showed to fail. The table gives the fix that is now in the design, the test or run that covers it, and whether that run has shown it closed. Figures come from schematic simulations; the run that made each one is named in the status column.
+The plan was reviewed before design, by reading and hand calculation, and then a second time against the specification. Each finding below is a case that was worked through and shown to fail. The table gives the fix that is now in the design, the test or run that covers it, and whether that run has shown it closed. Figures come from schematic simulations; the run that made each one is named in the status column.
 
 First review
 ------------
@@ -63,7 +63,7 @@ First review
      - major
      - Settle intervals of the search come from the regulator's step response. The whole run is held to 165 CPU minutes and the CPU time of every bench run is recorded.
      - CPU table in the README, from the CI run
-     - open: the run took about 393 CPU minutes, over the 165 minute budget, with trim runs of up to 19.1 CPU minutes (README, CPU time). The 1 Tohm node shunt brought the cold corners down to the cost of tt
+     - closed for the schematic: the sign-off run of commit 2b3fcf5 took 110.7 CPU minutes, trim runs 1.8 to 2.9 minutes each, with the search's settle intervals from the rail's measured step response (README, CPU time). The drawn bank, the model and the logic have 45 of the 165 minutes left
 
 Second review
 -------------
@@ -189,7 +189,7 @@ The first cut's netlists, benches, measurements and waveforms were reviewed by r
      - major
      - Every run is costed, the faults' reruns among them, with a reserve of about 10 %.
      - CPU table in the README, from the CI run
-     - open: the run took about 393 CPU minutes, over 165, with the trim, ramp, supply and sine runs over their budgets (README, CPU time)
+     - closed for the schematic: 110.7 CPU minutes in the sign-off run of commit 2b3fcf5, the regulator fault's five runs included, against 120 for that part of the plan; supply_step, jump, loop, ripple, start-up, supply and the sine are over their own shares a run (README, CPU time)
    * - P2
      - 1 pF of input capacitance conflicts with 1.3 mV of trip sigma, which needs about 80 um2 of gate.
      - major
@@ -214,3 +214,85 @@ The first cut's netlists, benches, measurements and waveforms were reviewed by r
      - As S5.
      - signoff/pending and signoff/quatiq.toml
      - closed as S5
+
+Review after corners closed
+---------------------------
+
+The schematic that closed corners and mismatch (sign-off run of commit 5746cd8 on a clean clone, schematic) was reviewed by reading its netlists, benches and records, with short runs of checks outside CI. Findings C1 to C6 come from that reading and F1 to F5 from a review of the revised plan. Runs named below are the sign-off run of commit 2b3fcf5 on a clean clone (schematic) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 14 14
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The sign-off run of commit 184403c took 393 CPU minutes for the schematic benches alone, 215 of them in 13 trim runs of 11 to 19 minutes, against 165 for everything. On 2 cores that is over CI's 120 minutes.
+     - blocker
+     - Budgets in time points of the whole converter; static quantities from operating points; clock periods only where a figure needs them; the step may grow where nothing switches.
+     - README, CPU time, from each CI run (measure/cpu_watch.py)
+     - closed for the whole run: 110.7 CPU minutes, the longest run 8.55 minutes (power at tt), trim runs 1.8 to 2.9 minutes. Over their share a run: the sine by 3 to 7 %, supply by up to 12 %, jump by up to 47 %, and supply_step, loop, ripple and start-up by up to five times; the schematic benches together take 105.3 against 111.3 in the plan
+   * - C2
+     - Transitions were read on the sample grid of short ramps, so DNL carried up to 0.15 LSB of a cold corner's code width and T8 half a sample step.
+     - major
+     - Error, drift, DNL, span and windows from dc sweeps of the whole converter with the code held and the clock stopped, each transition where level k's feed-forward output crosses the latches' tap, interpolated on the curves; checked once against a slow transient ramp.
+     - trim bench; `make trim-check`
+     - closed: every trim figure comes from the static transfer at 0.25 mV a point about T8; a slow 500 MS/s ramp at 0.25 mV a sample reads T8 0.033, 0.035 and 0.033 LSB above the static one at tt, ss_cold and tt sample 1 (`make trim-check` on commit 2b3fcf5, README, Trim)
+   * - C3
+     - A successive approximation on a fixed target ends on the bracketing code, not the nearest, and the plan asked the logic bench for the nearest.
+     - major
+     - The trim bench checks the bracket (T8 below VMID with the code, above it with the next) and prints the trim step at level 8; the logic bench checks the bracket.
+     - trim bench (bracket check, trim_step row); logic_bench (not built)
+     - closed in the trim bench: the bracket holds in all 13 runs, trim step 5.75 to 5.85 mV (limit 6 mV, 0.3 LSB). The logic bench waits for the model
+   * - C4
+     - The README called the latch a StrongARM; it is a double-tail latch.
+     - minor
+     - Documents name it as built: a double-tail latch, a two-stage StrongARM.
+     - reading
+     - closed: README and datasheet
+   * - C5
+     - The search decided its first bit on a rail 15 to 18 mV above its code-16 value at tt (16 mV below at ss_cold), so every tt sample ended one code low and the trim rows passed by chance.
+     - blocker
+     - Settle counts from the rail's measured step response at ss_cold, tail included, for every step that the search makes (from code 0, from code 31, a restart); an own row on the residue at the end of every settle interval at every corner; the search starts from the pins' own state.
+     - settle bench (rail_settle row); trim bench at every corner and sample (bracket check)
+     - closed: counts 223, 242, 173, 190 and 153 clocks (40.656 us on the tester), largest residue 0.49 to 1.09 mV at the five corners against 2.9 mV; codes 16 at tt, 15 to 16 in the tt samples, each the bracketing code, errors 0.009 to 0.154 LSB at the corners and 0.040 to 0.269 LSB in the samples
+   * - C6
+     - Power at tt is 7.44 mW against 8 mW, the shunt's standing current taking about 2.4 mW, before the drawn bank adds switched capacitance.
+     - minor
+     - The extracted run's power is watched; the shunt's standing current is the first lever.
+     - power bench on the extracted bank
+     - watched: 7.44 mW at tt on the schematic; the bank is not drawn yet
+   * - F1
+     - The settle counts belonged to the first cut's 1.6 MHz loop; the main loop crosses at 0.25 to 0.36 MHz (loop bench) and the shunt's reference filters add a tail of several microseconds, and the model's rail would follow the code at once.
+     - blocker
+     - Counts from the measured step response at the slowest corner, tail included; the model's rail gets that step response, so that short counts fail the logic bench.
+     - settle bench; trim bench; logic_bench (not built)
+     - closed on the transistors as C5. The model's step response and the logic bench's short-count case wait for the model
+   * - F2
+     - signoff renumbers an extracted netlist's devices, so the trim and bank_dc benches, which printed thresholds of xdut.xbank.xqn8, would stop once the bank has its layout key.
+     - blocker
+     - No bench names a device inside the bank: the same-sample proof uses the OTA's devices and a bank node voltage at a fixed input, and the windows come from node voltages.
+     - trim and bank_dc benches on the extracted bank
+     - closed on the schematic: no bench, measurement or fault names a device inside tiq_bank; the extracted run waits for the layout
+   * - F3
+     - The first CI table could not hold the trim, sine and clock-rate runs: the search's settle intervals at a 2 ns limit took 5,000 of its 7,500 points.
+     - major
+     - The table re-costed from measured time points; the sine keeps 256 samples at 8 minutes a run; the clock-rate row at three corners; the step grows where nothing switches, checked once against the 2 ns run.
+     - README, CPU time and Step size
+     - closed for the trim and clock-rate runs (2.94 and 1.51 minutes at most); the sine runs take 8.22 and 8.55 minutes, 3 to 7 % over its 8
+   * - F4
+     - Dropping the T routes' wire estimates with the extracted bank would make the bank look fast.
+     - major
+     - spice/quatiq.spice drops only the estimates inside the drawn cell and keeps cw_t1 to cw_t15.
+     - README, extracted against schematic table
+     - open: waits for the layout
+   * - F5
+     - A start held high restarts the search one clock after done, so a tester that holds it stores code 16 for every part.
+     - major
+     - Start acts on its rising edge; code and done hold until the next one; a held-start case in the logic bench; the handshake in the datasheet.
+     - logic_bench
+     - open: waits for the logic bench. The datasheet asks for a start pulse across one falling clock edge

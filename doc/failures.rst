@@ -345,3 +345,7 @@ Level 8's window on the trimmed rail (bank_window_trimmed)
 ----------------------------------------------------------
 
 The present bank, with level 8's feed-forward inverter on 0.25 um channels, read 0.177 V at ss_cold and 0.230 V at sf_cold on the rail that the trim chose (sign-off run of commit 46d90c8). Channels of 0.8 um read 0.299 and 0.351 V by operating point, but level 8 took 830 ps at tt against 571 ps and the spread rose to 71.5 ps. Channels of 1.0 um read 0.312 and 0.364 V with level 8 at 933 ps and a spread of 93.6 ps, and were not kept. The PMOS threshold falls only from 0.468 to 0.431 V between 0.25 and 1.0 um at ss_cold, so the window needs channels whose Miller and gate capacitance slow level 8 by 250 ps or more.
+
+The figures above are device figures, read from the inverter's thresholds. The trim bench now reads the window from node voltages, which lie 20 to 70 mV above the device figures, and the same inverter gives 0.256 V at ss_cold and 0.299 V at sf_cold (sign-off run of commit 2b3fcf5, schematic): still short of 0.3 V at both.
+
+A fourth attempt read the window from node voltages with level 8's feed-forward inverter on 0.5 um channels, everything else as in commit 2b3fcf5 (signoff sim at each corner, schematic). A lone inverter on the trimmed rail had read 0.254, 0.272, 0.286, 0.296 and 0.311 V at ss_cold for 0.25, 0.3, 0.35, 0.4 and 0.5 um. In the converter the 0.5 um inverter met the row, 0.313 V at ss_cold and 0.345 V at sf_cold, but level 8 took 684 and 664 ps (rise and fall) at tt against 571 and 577 ps, the delay spread rose from 24.8 to 41.9 ps rms at tt and from 31.3 to 42.5 ps at ss_cold, and the near-Nyquist sine fell from 3.758 to 3.564 bits at tt and from 3.739 to 3.667 bits at ss_cold. The window row was bought with most of the ENOB row's margin, and the model's ENOB rests on the same delays, so the 0.25 um inverter was kept. Slowing the other fourteen levels to match level 8 again would cost the sine codes and the words after jumps that are already short.

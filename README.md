@@ -25,7 +25,7 @@ quatiq is a 4-bit, 500 MS/s flash ADC hard macro on IHP SG13G2 for the AGC and s
                         +---------------------------------------+
 ```
 
-The rail has two loops. The OTA and the sg13_hv pass device set VQ at DC to twice the trim tap (VFB = VQ/2), with a main-loop unity gain of about 0.4 MHz. The rail shunt holds VQ at signal speed: a common-gate PMOS sense stage on VQ drives, through a coupling capacitor, an NMOS shunt that carries about 0.7 mA at mid-scale, so the bank's current swing with the input is taken from the shunt rather than from the rail capacitance. Its own references are held by 1 Mohm filters, so the OTA alone sets the DC level. The pass stage's compensation capacitor returns to VDDH, so the pass gate follows a supply step.
+The rail has two loops. The OTA and the sg13_hv pass device set VQ at DC to twice the trim tap (VFB = VQ/2), with a main-loop unity-gain frequency of 0.25 to 0.36 MHz over the five corners and three input points (loop bench, sign-off run of commit 2b3fcf5, schematic). The rail shunt holds VQ at signal speed: a common-gate PMOS sense stage on VQ drives, through a coupling capacitor, an NMOS shunt that carries about 0.7 mA at mid-scale, so the bank's current swing with the input is taken from the shunt rather than from the rail capacitance. Its own references are held by 1 Mohm filters, so the OTA alone sets the DC level. The pass stage's compensation capacitor returns to VDDH, so the pass gate follows a supply step.
 
 Each latch output is replaced by the majority of itself and its two neighbours before the top of the thermometer code is found, so any single bubble decodes within 1 LSB of the clean code.
 
@@ -47,7 +47,7 @@ The mid-scale target VMID is 0.490 V. It is where level 8 has equal NMOS and PMO
 
 ## Results
 
-Every figure below comes from schematic simulations in ngspice, in the sign-off run `signoff run signoff/quatiq.toml` that `.ci/run` made on a clean clone of commit 184403c on an 8-core machine. Nothing is extracted yet, and the real-number model is not built. Every item that still fails is listed in signoff/pending with its figure at every corner.
+Every figure below comes from schematic simulations in ngspice, in the sign-off run `signoff run signoff/quatiq.toml` that `.ci/run` made on a clean clone of commit 2b3fcf5 on an 8-core machine with an empty HOME (SIGNOFF OPEN). Nothing is extracted yet, and the real-number model is not built. Every item that still fails is listed in signoff/pending with its figure.
 
 Corners: tt (27 C, 3.3 V, 1.2 V); ss_cold (-40 C, 2.7 V, 1.08 V); ff_hot (105 C, 3.6 V, 1.32 V); sf_cold and fs_cold (-40 C, 2.7 V, 1.08 V). Mismatch rows give the range over their eight fixed-seed samples.
 
@@ -56,20 +56,20 @@ The specification's rows:
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | bench |
 |---|---|---|---|---|---|---|---|
 | codes in a slow ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | ramp |
-| code reversals, both halves | 0 | 0 | 0 | 0 | 0 | 0 | ramp |
-| 7-to-8 error after trim (LSB) | 0.5 | 0.225 | 0.072 | 0.037 | 0.223 | 0.226 | trim |
-| error after trim, 8 samples at tt (LSB) | 0.5 | 0.174 to 0.475 | | | | | trim |
-| drift over -40 to 105 C (LSB) | 1.5 | 0.770 | 0.625 | 0.971 | 0.773 | 0.772 | trim |
-| drift, stretch (LSB) | 0.75 | 0.770 | 0.625 | 0.971 | 0.773 | 0.772 | trim |
-| DNL after trim (LSB) | 0.5 | 0.080 | 0.097 | 0.083 | 0.177 | 0.082 | trim |
-| DNL after trim, 8 samples at tt (LSB) | 0.5 | 0.109 to 0.182 | | | | | trim |
-| 7-to-8 shift over supplies (LSB) | 0.25 | 0.006 | 0.001 | 0.013 | 0.004 | 0.006 | supply |
+| code reversals, rising ramp | 0 | 0 | 0 | 0 | 0 | 0 | ramp |
+| 7-to-8 error after trim (LSB) | 0.5 | 0.031 | 0.154 | 0.090 | 0.009 | 0.010 | trim |
+| error after trim, 8 samples at tt (LSB) | 0.5 | 0.040 to 0.269 | | | | | trim |
+| drift over -40 to 105 C (LSB) | 1.5 | 0.750 | 0.592 | 0.904 | 0.735 | 0.750 | trim |
+| drift, stretch (LSB) | 0.75 | 0.750 | 0.592 | 0.904 | 0.735 | 0.750 | trim |
+| DNL after trim (LSB) | 0.5 | 0.024 | 0.176 | 0.044 | 0.176 | 0.035 | trim |
+| DNL after trim, 8 samples at tt (LSB) | 0.5 | 0.120 to 0.237 | | | | | trim |
+| 7-to-8 shift over supplies (LSB) | 0.25 | 0.006 | 0.003 | 0.014 | 0.004 | 0.007 | supply |
 | phase margin, worst loop (deg) | at least 45 | 67.0 | 70.6 | 65.3 | 69.7 | 69.4 | loop |
 | start-up settling (us) | 10 | 2.70 | 2.85 | 2.44 | 2.43 | 2.68 | startup |
 | start-up peak of VQ (V) | 1.5 | 1.290 | 1.284 | 1.296 | 1.287 | 1.289 | startup |
 | power with a -1 dBFS sine (mW) | 8 | 7.44 | | | | | power |
 
-The model, logic and flow rows are not built. The stretch drift row gates nothing, and it is missed at four corners.
+The model, logic and flow rows are not built. The stretch drift row gates nothing; it is missed at ff_hot (0.904 LSB) and met by less than 0.001 LSB at tt and fs_cold.
 
 The project's own rows, from the plan's budgets and its reviews:
 
@@ -80,28 +80,59 @@ The project's own rows, from the plan's budgets and its reviews:
 | VQ with IBIAS absent (V) | 0.3 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | startup |
 | VQ ripple, full-scale sines 0.1 to 250 MHz (mV) | 2 | 1.81 | 1.87 | 1.92 | 2.68 | 2.39 | ripple |
 | rail impedance peak, 0.1 to 500 MHz (ohm) | 8 | 6.79 | 6.15 | 7.91 | 6.30 | 6.32 | ripple |
-| VQ through over-range input steps (mV) | 8 | 4.53 | 3.66 | 5.84 | 4.49 | 4.09 | overrange |
-| VQ through a 0.3 V VDDH step (mV) | 8 | 3.13 | 2.76 | 3.40 | 3.03 | 3.24 | supply_step |
+| VQ through over-range input steps (mV) | 8 | 4.49 | 3.63 | 5.78 | 4.45 | 4.04 | overrange |
+| VQ through a 0.3 V VDDH step (mV) | 8 | 3.13 | 2.75 | 3.40 | 3.03 | 3.24 | supply_step |
+| VQ residue at the end of each settle interval of the search (mV) | 2.9 | 1.09 | 0.49 | 0.53 | 0.69 | 0.65 | settle |
+| trim step at level 8, static, 27 C (mV) | 6 | 5.79 | 5.77 | 5.84 | 5.84 | 5.75 | trim |
 | sine near Nyquist, codes seen | at least 16 | 13 | 12 | | | | power |
 | sine near Nyquist, ENOB (bit) | at least 3.5 | 3.76 | 3.74 | | | | power |
 | per-level delay spread (ps rms) | 12 | 24.8 | 31.3 | | | | delay |
 | wrong words after code jumps | 0 | 22 | 17 | 11 | 18 | 17 | jump |
 | logic settled after the sampling edge (ns) | 1.5 | | 1.17 | | | | jump |
-| T8 shift, 25 against 500 MHz clock (LSB) | 0.1 | 0.035 | 0.036 | 0.010 | 0.037 | 0.036 | clockrate |
+| T8 shift, 25 against 500 MHz clock (LSB) | 0.1 | 0.036 | 0.036 | 0.036 | | | clockrate |
 | latch decision, lowest and highest tap (ns) | 0.5 | 0.207 | 0.429 | 0.143 | 0.287 | 0.386 | latch |
 | latch nodes above VDD (V) | 0.3 | 0.176 | 0.162 | 0.173 | 0.162 | 0.166 | latch |
 | latch nodes below VSS (V) | 0.3 | 0.027 | 0.044 | 0.019 | 0.035 | 0.037 | latch |
 | bank DNL, ideal 1.10 V rail (LSB) | 0.2 | 0.028 | 0.163 | 0.051 | 0.166 | 0.053 | bank_dc |
 | bank DNL, eight mismatch samples (LSB) | 0.5 | | 0.222 to 0.434 | | 0.155 to 0.322 | | bank_dc |
-| window of level 8 at 1.10 V (V) | at least 0.5 | 0.507 | | | | | bank_dc |
-| narrower window of level 8 on the trimmed rail (V) | at least 0.3 | | 0.189 | | 0.230 | | trim |
+| window of level 8 at 1.10 V (V) | at least 0.5 | 0.529 | | | | | bank_dc |
+| narrower window of level 8 on the trimmed rail (V) | at least 0.3 | | 0.256 | | 0.299 | | trim |
 | bank input capacitance, worst (fF) | 1000 | 1719 | 1914 | 1616 | 1811 | 1925 | bank_dc |
 | its variation over VMID +/- 160 mV (fF) | 150 | 591 | 1091 | 259 | 896 | 785 | bank_dc |
 | bank current at mid-scale (mA) | 0.8 | 0.646 | | | | | bank_dc |
 
-The rail meets its impedance row at every corner and its ripple row at tt, ss_cold and ff_hot. At sf_cold and fs_cold the 250 MHz sine still moves VQ by 2.4 to 2.7 mV, where only the 100 pF of rail capacitance holds the rail. The quantizers' delays are equalised toward level 8, which met the ENOB row, but the rise-fall skew of the end levels leaves a spread of 25 to 31 ps rms, the near-Nyquist sine still reaches 13 of 16 codes, and words after a code jump are wrong. The input capacitance is over its 1 pF budget, as the trip sigma budget predicts, and level 8's feed-forward inverter is too narrow a window on the trimmed rail at the cold corners. These rows have three recorded attempts each (signoff/pending).
+The rail meets its impedance row at every corner and its ripple row at tt, ss_cold and ff_hot. At sf_cold and fs_cold the 250 MHz sine still moves VQ by 2.4 to 2.7 mV, where only the 100 pF of rail capacitance holds the rail. The quantizers' delays are equalised toward level 8, which met the ENOB row, but the rise-fall skew of the end levels leaves a spread of 25 to 31 ps rms, the near-Nyquist sine still reaches 13 of 16 codes, and words after a code jump are wrong. The input capacitance is over its 1 pF budget, as the trip sigma budget predicts, and level 8's feed-forward inverter is too narrow a window on the trimmed rail at ss_cold and, by 1 mV, at sf_cold. These rows have three recorded attempts each (signoff/pending, and doc/failures.rst, Rows open after three attempts).
 
-The ramp bench's transitions are not the static ones. At 2 mV/ns the bank's current rises faster than the main loop follows, and the shunt takes the swing with a finite impedance, so VQ and every level move with the input. The supply and trim benches take level 8 from short ramps, where this error is small.
+The windows are now read from node voltages: the span of VIN over which level 8's quantizer output leaves both rails, and the span of that output over which the feed-forward inverter's output leaves both rails, each edge extrapolated by a square-law fit from the points where the stage's gain is at most one. The run of commit 184403c read them from the devices' thresholds. While the bench was rewritten it printed both on the same runs (signoff sim at tt and ss_cold, schematic), and the node figures lay 20 to 70 mV above the device figures: at ss_cold 0.371 against 0.348 V for the quantizer and 0.256 against 0.189 V for the inverter. The inverter's window at ss_cold is still short of 0.3 V either way.
+
+### Trim
+
+The search runs co-simulated at 27 C: rtl/trim_search.sv in Icarus (d_cosim) against the whole converter in ngspice, with VIN held at VMID. The tester's 25 MHz clock, reset and start are digital events; the converter is clocked only in one burst for each sample of D3 and stopped while VQ settles, and the time step may grow to 100 ns between the bursts. With the code found held and the clock stopped, dc sweeps of the whole converter at -40, 27 and 105 C give every transition where level k's feed-forward output crosses the latches' tap, interpolated on the continuous curves, at 0.25 mV a point about T8 and 1 mV elsewhere: the error at 27 C, the drift at -40 and 105 C, the span at all three, DNL at the corner's own temperature, and the windows. A last sweep with the next code checks the bracket: T8 lies below VMID with the code found, and above it with the next code, in every run.
+
+| corner | code | T8 (V) | T8, next code (V) | span at -40 / 27 / 105 C (LSB) | gain dV(T8 output)/dVIN | trimmed VQ (V) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 0.48939 | 0.49518 | 11.46 / 14.00 / 17.39 | 1106 | 1.0997 |
+| ss_cold | 16 | 0.48692 | 0.49269 | 9.27 / 11.74 / 15.07 | 1500 | 1.0998 |
+| ff_hot | 15 | 0.48819 | 0.49403 | 13.37 / 15.95 / 19.37 | 623 | 1.0882 |
+| sf_cold | 12 | 0.48983 | 0.49567 | 10.45 / 13.00 / 16.40 | 1309 | 1.0540 |
+| fs_cold | 20 | 0.48981 | 0.49556 | 12.47 / 14.98 / 18.35 | 1260 | 1.1458 |
+| tt, 8 samples | 15 to 16 | 0.48462 to 0.48921 | 0.49038 to 0.49503 | 13.71 to 13.95 at 27 C | 1087 to 1128 | 1.0869 to 1.0986 |
+
+The search takes 1016 trim clocks, 40.656 us on the tester. Its settle counts (223, 242, 173, 190 and 153 clocks for bits 4 to 0) are twice the time after which VQ stays within a quarter trim step of its final value at ss_cold for every step that each bit's trial makes, the first step from code 0 and a restart from code 31 among them; the settle bench prints the largest residue at the end of any settle interval, 0.49 to 1.09 mV at the five corners against 2.9 mV.
+
+A latch's offset reaches T8 divided by the gain from VIN to level 8's feed-forward output at its trip, 620 to 1500 in the table above, so a 10 mV latch offset moves T8 by less than 0.02 mV. The static T8 was compared once with a slow transient ramp at 500 MS/s and 0.25 mV a sample about level 8, with the code found held (`make trim-check` on commit 2b3fcf5, schematic). The ramp's T8 is the midpoint of the last sample below level 8 and the first at or above it, so it reads up to half a sample step (0.006 LSB) either way:
+
+| run | code | static T8 (V) | ramp T8 (V) | ramp less static (LSB) | gain | ramp CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 0.48939 | 0.49005 | +0.033 | 1106 | 94 |
+| ss_cold | 16 | 0.48692 | 0.48763 | +0.035 | 1500 | 73 |
+| tt, sample 1 | 15 | 0.48495 | 0.48561 | +0.033 | 1095 | 85 |
+
+All three lie within 0.05 LSB. The ramp reads T8 about 0.7 mV high at each, the same shift that the clock-rate bench reads between a 25 MHz and a 500 MHz clock at tt (0.72 mV, 0.036 LSB).
+
+### Ramp and supply benches
+
+The ramp bench finds the corner's static transitions with the clock stopped, then runs a rising ramp at 500 MS/s from 25 mV below T1 to 25 mV above T15 with three samples in the narrowest code, and judges the codes seen and their order. At 500 MS/s the bank's current rises faster than the main loop follows and the shunt takes the swing with a finite impedance, so VQ and every level move with the input, and the sampled transitions are not the static ones (at tt T8 reads 0.4965 V on the ramp against 0.4899 V static). Error, drift, DNL and span therefore come from the trim bench's static transfer. The supply bench finds level 8's static trip at each corner and reads it at the five supply points on a 1 mV a sample ramp over 8 samples about it, so that VDD still acts through the latch on transistors.
 
 ### Step size
 
@@ -110,13 +141,17 @@ Each bench sets its time step from what it must resolve, and the clock edges set
 | bench | step in CI | finer step | what was compared |
 |---|---|---|---|
 | ramp | 200 ps | 20 ps | the code of all 73 samples of the first 150 ns was the same, and T1 to T9 moved by at most 0.35 mV |
-| trim (search) | 2 ns | 0.5 ns | the same code (15) at ff_hot, with VQ within 0.03 mV at every sampled edge |
+| trim (search) | 2 ns | 0.5 ns | the same code (15) at ff_hot, with VQ within 0.03 mV at every sampled edge (an earlier search deck) |
+| trim (search) | 100 ns between the converter's bursts | 2 ns | at tt on commit 2b3fcf5 (`make trim-check`), the same code (16) and the same 35 decisions; 75 against 453 CPU seconds |
 | delay | 5 ps | 2 ps | spread 96.26 against 96.30 ps |
 | supply | 1 ns | 200 ps | at tt on commit 802cc55 the 7-to-8 transition at each of the five supply points moved by at most 0.04 mV, and the shift read 0.0059 against 0.0039 LSB |
 | ripple | 50 points a sine period | 30 points | the coarser step read 4.100 against 4.098 mV at tt but stopped the solver at sf_cold, so 50 points are kept |
 | ripple (third shunt) | 50 points a sine period | 100 points | at tt on commit 7b459ec's rail, 2.3935 against 2.3965 mV and 6.7874 ohm both |
 | over-range step | 0.1 ns | 0.05 ns | at tt on commit 7b459ec's rail, 4.827 against 4.784 mV |
+| over-range step | 0.5 ns | 0.1 ns | at tt on commit 2b3fcf5, 4.487 against 4.530 mV |
 | supply step | 0.1 ns | 0.05 ns | at tt on commit 7b459ec's rail, 3.216 against 3.206 mV |
+| supply step | 0.2 ns | 0.1 ns | at tt on commit 2b3fcf5, 3.133 against 3.131 mV |
+| clock rate | 0.5 ns at 25 MHz, 100 ps at 500 MHz | 0.25 ns and 50 ps | at tt on commit 2b3fcf5, a shift of 0.0356 against 0.0368 LSB |
 | start-up | as set in the deck | every step limit halved | at tt on commit 7b459ec's rail, peak 1.2895 V both, settled in 2.6889 against 2.6886 us |
 | loop | 10 points a decade | 20 points | at tt on commit 7b459ec's rail, 67.010 against 67.031 deg |
 | sine (power) | 100 ps | 50 ps | at tt on the equalised bank (commit 24a6ed8), 3.720 against 3.734 bits, 13 codes both, 7.0324 against 7.0328 mW |
@@ -127,27 +162,29 @@ Each bench sets its time step from what it must resolve, and the clock edges set
 
 ### CPU time
 
-The sign-off run of commit 184403c on a clean clone (`.ci/run`, 8 cores, no other simulation on the machine) took about 53 minutes and 393 CPU minutes, more than twice the budget of 165 CPU minutes, and every trim run exceeds the 12-minute limit on a single run. The table gives each bench's runs in that run, from the run folders' file times, except for trim, whose command bench prints its ngspice processes' CPU time. Runs shared the cores, so the wall times are upper bounds of CPU time. An earlier run of commit 9872b98 with the same benches but three stopped runs took 342 CPU minutes, so the figures vary by about 15% with the load on the machine.
+The sign-off run of commit 2b3fcf5 on a clean clone (`.ci/run`, 8 cores, empty HOME) took 18 minutes from start to end and 110.7 CPU minutes in its ngspice processes, within the 120 CPU minutes that the schematic benches and the regulator fault may take, with no run over 12 minutes. The shell's `times` at the end of `.ci/run` read 110.8 user and 0.5 system minutes for everything that it started, tests and packages among them. Each run's figure is the user and system time of its ngspice processes, read from the process table every half second while the run went on (`python3 -m measure.cpu_watch`, outside CI); the trim bench's own print of its processes' CPU time agrees with it to within a second. The budgets are the plan's, from the architecture's CI table.
 
-| bench | runs | all runs (min) | longest run (min) | budget a run (min) |
-|---|---|---|---|---|
-| trim | 13 | 215.0 CPU | 19.1 (sf_cold) | 3.25 |
-| ramp | 5 | 49.1 | 10.4 (sf_cold) | 2 |
-| supply | 5 | 33.5 | 7.0 (fs_cold) | 2 |
-| power (sine) | 2 | 26.4 | 13.7 (tt) | 3 |
-| clockrate | 5 | 17.8 | 3.9 | 1 |
-| supply_step | 5 | 11.1 | 2.4 | 0.5 |
-| jump | 5 | 10.4 | 2.2 | 1 |
-| ripple | 5 | 10.4 | 2.2 | 0.75 |
-| loop | 5 | 7.9 | 2.7 | 0.75 |
-| startup | 5 | 7.5 | 1.7 | 0.75 |
-| overrange | 5 | 3.9 | 0.9 | 0.5 |
-| latch | 5 | 2.6 | 0.6 | 0.1 |
-| bank_dc | 21 | 0.7 | less than 0.1 | 0.1 |
-| delay | 2 | 0.5 | 0.2 | 0.5 |
-| fault rail_decoupling_small (loop at five corners) | 5 | 2.6 wall | | |
+| bench | runs | CPU min in all | longest run (min) | budget a run (min) | budget in all (min) |
+|---|---|---|---|---|---|
+| trim | 13 | 29.2 | 2.94 (ss_cold) | 3 | 39 |
+| power (sine, 256 samples) | 2 | 16.8 | 8.55 (tt) | 8 | 16 |
+| supply | 5 | 10.4 | 2.23 (fs_cold) | 2 | 10 |
+| ramp | 5 | 9.6 | 2.23 (sf_cold) | 3 | 15 |
+| supply_step | 5 | 7.4 | 2.58 (tt) | 0.5 | 2.5 |
+| jump | 5 | 6.9 | 1.47 (tt) | 1 | 5 |
+| loop | 5 | 5.9 | 1.98 (sf_cold) | 0.75 | |
+| ripple | 5 | 5.7 | 1.26 (fs_cold) | 0.75 | |
+| startup | 5 | 4.5 | 0.94 (ss_cold) | 0.75 | 11.3 for the three |
+| clockrate (tt, ss_cold, ff_hot) | 3 | 4.4 | 1.51 (ff_hot) | 1.5 | 4.5 |
+| overrange | 5 | 1.7 | 0.73 (tt) | 0.5 | 2.5 |
+| latch | 5 | 1.2 | 0.29 (ss_cold) | 0.5 | 2.5 |
+| settle | 5 | 0.6 | 0.13 (ss_cold) | | |
+| bank_dc (5 corners, 16 mismatch samples) | 21 | 0.5 | 0.03 | | |
+| delay | 2 | 0.3 | 0.15 (ss_cold) | | 3 for the three |
+| fault rail_decoupling_small (loop at five corners) | 5 | 5.4 | 1.77 (sf_cold) | | part of 16.5 for the faults |
+| whole run | 96 | 110.7 | 8.55 | | 120 |
 
-The 1 Tohm node shunt in the whole-converter decks removed the threefold slowdown of the cold corners (ramp at ss_cold 24.7 CPU minutes in the run of commit 46d90c8), so every corner now costs about as much as tt. Every 500 MHz clock period of the whole converter still costs about 50 time points, almost all within 100 ps of its two edges, at 30 to 45 ms a point, so the whole-converter benches cannot reach their budgets by step size alone. A trim run simulates about 430 to 550 clock periods (search, short ramps and the full ramp over the widest span at 2 mV a sample). A later machine with 2 cores would take over 3 hours for this run, past CI's limit.
+The trim runs cost 1.8 to 2.9 CPU minutes each: the search 96 s at tt (its 35 samples in 40 converter clocks, and the settle intervals between them at a 100 ns step limit), and the dc sweeps at -40, 27 and 105 C 21, 31 and 17 s. The whole run is within its 120 minutes, but some benches are over their share: the sine by 3 to 7 % a run, the supply bench by up to 12 %, the clock-rate bench by 1 % at ff_hot, the jump bench by up to 47 %, and the rail benches that keep the 500 MHz clock or the loop's three input points (supply_step, loop, ripple, start-up) by up to five times their 0.5 to 0.75 minutes. The trim and ramp benches together leave 15 minutes of their shares unspent, so the schematic benches take 105.3 CPU minutes against 111.3 in the plan's table for them. The supply-step bench spends 52 periods of the 500 MHz clock through the two VDDH steps, about 1.2 minutes at the cold corners, because it shows the output word as well as VQ; its tt run took twice as long as the others (2.58 minutes), as did the over-range run at tt (0.73 against 0.2 to 0.25), with the same deck and step. The 45 CPU minutes of the 165 that remain hold the drawn bank's extraction, the model, the logic and their faults.
 
 ## Using it
 
@@ -156,7 +193,7 @@ signoff is a tool that the project needs: it is the project's sign-off, installe
 Two commands do all the set-up on a fresh machine with the design tools installed (ngspice, Icarus Verilog, the IHP SG13G2 PDK in $PDK_ROOT and signoff). Python packages are installed into build/venv from requirements.txt.
 
 ```
-make ramp     # whole converter, slow triangle at tt: codes, reversals and transitions
+make ramp     # whole converter, rising ramp at 500 MS/s over its own span at tt: codes, order and transitions
 make test     # the measurement code's tests
 ```
 
@@ -167,7 +204,10 @@ make bench BENCH=loop CORNER=ss_cold   # one bench at one corner
 make signoff                           # the whole sign-off run, every bench at every corner
 make crossings                         # outside CI: shortest benches at the range crossings (doc/crossings.rst)
 make mismatch                          # outside CI: 30 mismatch samples of the bank at the cold corners (doc/mismatch.rst)
+make trim-check                        # outside CI: static T8 against a slow ramp at tt, ss_cold and one sample; the search at 2 ns
 ```
+
+The CPU time of each run of a sign-off run is read with `python3 -m measure.cpu_watch FILE` started beside it and stopped after it, and `python3 -m measure.cpu_watch --table FILE` prints the table.
 
 `.ci/run` installs what CI needs, runs `make test`, runs signoff on every configuration in signoff/ and prints signoff/pending.
 
@@ -176,7 +216,7 @@ make mismatch                          # outside CI: 30 mismatch samples of the 
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits; tiq_bank.spice is typed out by tiq_bank.py from its size table |
-| benches/ | plain ngspice decks |
+| benches/ | plain ngspice decks; harness.sp is the test board that the whole-converter decks include, code16.sp its trim pins at code 16 |
 | rtl/ | the trim search (SystemVerilog) |
 | measure/ | measurements in Python (numpy, scipy), run after the benches |
 | tests/ | tests of the measurement code, the encoder's netlist and the retyped decks; tests/cases/ holds their inputs and tests/faults/ the planted faults |
