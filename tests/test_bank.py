@@ -88,14 +88,20 @@ def run_main(folder):
     return subprocess.run([sys.executable, "-m", "measure.bank"], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
-def test_written_sweep_gives_the_figures(tmp_path):
+def write_sweep(folder):
+    """The bank's sweep at 1.10 V as benches/bank_dc.sp writes it: T1 to T15, then q8."""
     vin = np.arange(0.1, 0.9, 0.0005)
     outputs = transfer(vin, TRIPS)
     columns = []
     for k in range(15):
         columns += [vin, outputs[:, k]]
     columns += [vin, quantizer(vin, VQ, 0.25, 0.35)]
-    np.savetxt(tmp_path / "bank_dc.txt", np.column_stack(columns))
+    np.savetxt(folder / "bank_dc.txt", np.column_stack(columns))
+    return vin
+
+
+def test_written_sweep_gives_the_figures(tmp_path):
+    vin = write_sweep(tmp_path)
     np.savetxt(tmp_path / "bank_dc_trimmed.txt", np.column_stack([vin, quantizer(vin, 0.94, 0.25, 0.35)]))
     result = run_main(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -106,13 +112,7 @@ def test_written_sweep_gives_the_figures(tmp_path):
 
 
 def test_sweep_without_the_trimmed_rail_fails(tmp_path):
-    vin = np.arange(0.1, 0.9, 0.0005)
-    outputs = transfer(vin, TRIPS)
-    columns = []
-    for k in range(15):
-        columns += [vin, outputs[:, k]]
-    columns += [vin, quantizer(vin, VQ, 0.25, 0.35)]
-    np.savetxt(tmp_path / "bank_dc.txt", np.column_stack(columns))
+    write_sweep(tmp_path)
     result = run_main(tmp_path)
     assert result.returncode != 0
     assert "window_trimmed_v" not in result.stdout
