@@ -74,6 +74,7 @@ cw_t1 t1 0 6f
 * tolerance is tightened. 1e-3 moved it by up to 0.15 mV, 3e-4 by 0.05 mV
 * against 1e-4.
 .option reltol=3e-4
+* the test board's 1 Tohm node shunt, for the reason given in harness.sp
 .option rshunt=1e12
 
 .control
