@@ -69,7 +69,7 @@ The specification's rows:
 | start-up peak of VQ (V) | 1.5 | 1.290 | 1.284 | 1.296 | 1.287 | 1.289 | startup |
 | power with a -1 dBFS sine (mW) | 8 | 7.44 | | | | | power |
 
-The model, logic and flow rows are not built. The stretch drift row gates nothing; it is missed at ff_hot (0.904 LSB) and met by less than 0.001 LSB at tt and fs_cold.
+The model, logic and flow rows are not built. The stretch drift row gates nothing; it is missed at ff_hot (0.904 LSB) and, by 0.0003 LSB, at tt (0.7503), and met by 0.0002 LSB at fs_cold.
 
 The project's own rows, from the plan's budgets and its reviews:
 
