@@ -5,9 +5,8 @@ import sys
 
 import numpy as np
 
-from measure.levels import LSB
+from measure.codes import LEVELS, MeasureError, code_width, dnl_lsb, span_lsb
 
-LEVELS = 15
 NOMINAL_RAIL = 1.10
 TRIMMED_RAIL = 0.94
 
@@ -37,13 +36,11 @@ def trips(vin, outputs, vq):
 
 
 def figures(points):
-    width = (points[-1] - points[0]) / (LEVELS - 1)
-    dnl = np.diff(points) / width - 1
     return {
         "vmid_v": points[7],
-        "span_lsb": (points[-1] - points[0]) / LSB,
-        "code_width_mv": width * 1e3,
-        "dnl_lsb": np.max(np.abs(dnl)),
+        "span_lsb": span_lsb(points),
+        "code_width_mv": code_width(points) * 1e3,
+        "dnl_lsb": dnl_lsb(points),
     }
 
 
@@ -121,6 +118,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError) as err:
+    except (OSError, ValueError, MeasureError) as err:
         print(f"bank: {err}", file=sys.stderr)
         sys.exit(1)

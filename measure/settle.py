@@ -1,16 +1,14 @@
 """Rail residue at the end of each settle interval of the trim search."""
 
 import os
-import re
 import sys
 
 import numpy as np
 
 from measure.codes import MeasureError, column, load_wrdata, read_header
+from measure.trim_decks import SEARCH_PERIOD, settle_counts
 
 SEARCH_SOURCE = "rtl/trim_search.sv"
-# the tester's trim clock, in whose cycles the settle counts are given
-TRIM_PERIOD = 40e-9
 NOMINAL = 16
 BITS = 5
 PINS = [f"v(trim{bit}_s)" for bit in range(BITS - 1, -1, -1)]
@@ -23,18 +21,6 @@ EDGE_SPAN = 10e-9
 # DRIFT_LIMIT over the hold's last DRIFT_SPAN
 DRIFT_SPAN = 2e-6
 DRIFT_LIMIT = 0.3e-3
-
-
-def settle_counts(text):
-    counts = {}
-    for bit in range(BITS):
-        found = re.search(rf"parameter\s+int\s+SETTLE{bit}\s*=\s*(\d+)", text)
-        if not found:
-            raise MeasureError(f"no SETTLE{bit} parameter in the search source")
-        counts[bit] = int(found.group(1))
-        if counts[bit] < 1:
-            raise MeasureError(f"SETTLE{bit} is {counts[bit]}")
-    return counts
 
 
 def trim_codes(pins):
@@ -112,7 +98,7 @@ def residues(time, vq, steps, counts):
     for number, (at, before, after) in enumerate(steps):
         end = steps[number + 1][0] - EDGE_SPAN if number + 1 < len(steps) else time[-1]
         bit = step_bit(before, after)
-        sample = at + counts[bit] * TRIM_PERIOD
+        sample = at + counts[bit] * SEARCH_PERIOD
         if sample > time[-1]:
             raise MeasureError(f"the record ends before the settle interval of code {before} to {after}")
         if sample > end:
@@ -148,8 +134,8 @@ def load_record(folder):
 def main():
     try:
         with open(SEARCH_SOURCE) as handle:
-            counts = settle_counts(handle.read())
-    except OSError as error:
+            counts, _ = settle_counts(handle.read())
+    except (OSError, ValueError) as error:
         raise MeasureError(f"{SEARCH_SOURCE}: {error}") from error
     time, pins, vq = load_record(os.environ.get("SIGNOFF_DIR", "."))
     results = residues(time, vq, find_steps(time, pins), counts)

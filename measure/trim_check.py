@@ -91,8 +91,12 @@ def ramp_t8(path, begin):
 def spice_environment(folder):
     """The start-up file of signoff's own runs: one thread and the kit's compiled models."""
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines += [f"osdi {path}" for path in sorted(glob.glob(os.path.join(models, "*.osdi")))]
+    if not os.environ.get("PDK_ROOT"):
+        raise MeasureError("PDK_ROOT is not set")
+    models = sorted(glob.glob(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi", "*.osdi")))
+    if not models:
+        raise MeasureError("no compiled models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines += [f"osdi {path}" for path in models]
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return dict(os.environ, SPICE_USERINIT_DIR=folder)

@@ -63,6 +63,8 @@ def settle_counts(source_text):
         if not found:
             raise ValueError(f"no SETTLE{bit} parameter in the search source")
         counts[bit] = int(found.group(1))
+        if counts[bit] < 1:
+            raise ValueError(f"SETTLE{bit} is {counts[bit]}")
     samples = re.search(r"parameter\s+int\s+SAMPLES\s*=\s*(\d+)", source_text)
     if not samples:
         raise ValueError("no SAMPLES parameter in the search source")

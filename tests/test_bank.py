@@ -6,11 +6,12 @@ import numpy as np
 import pytest
 
 from measure import bank
+from measure.levels import LSB
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 VQ = 1.10
-TRIPS = 0.49 + (np.arange(1, 16) - 8) * bank.LSB
+TRIPS = 0.49 + (np.arange(1, 16) - 8) * LSB
 
 
 def transfer(vin, trips, gain=40.0):
@@ -61,11 +62,11 @@ def test_trips_are_found():
 @pytest.mark.parametrize("level", [3, 11])
 def test_dnl_reads_a_wide_code_in_either_half(level):
     trips = TRIPS.copy()
-    trips[level:] += 0.3 * bank.LSB
+    trips[level:] += 0.3 * LSB
     vin = np.arange(0.1, 0.9, 0.0005)
     result = bank.figures(bank.trips(vin, transfer(vin, trips), VQ))
     width = (trips[-1] - trips[0]) / 14
-    assert result["dnl_lsb"] == pytest.approx((bank.LSB * 1.3 - width) / width, abs=0.01)
+    assert result["dnl_lsb"] == pytest.approx((LSB * 1.3 - width) / width, abs=0.01)
     assert result["span_lsb"] == pytest.approx(14.3, abs=0.01)
 
 

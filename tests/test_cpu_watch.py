@@ -11,11 +11,11 @@ def test_stat_line_with_spaces_in_the_name():
 
 
 def test_run_names():
-    root = "/tmp/q/build/signoff/quatiq"
+    root = "q/build/signoff/quatiq"
     assert cpu_watch.run_name(f"{root}/spec/ramp/ss_cold") == ("spec", "ramp", "ss_cold")
     assert cpu_watch.run_name(f"{root}/spec/trim/tt/3") == ("spec", "trim", "tt/3")
     assert cpu_watch.run_name(f"{root}/faults/rail/spec/loop/tt") == ("rail", "loop", "tt")
-    assert cpu_watch.run_name("/tmp/elsewhere") is None
+    assert cpu_watch.run_name("q/build/elsewhere") is None
 
 
 def test_table_adds_the_processes_of_one_run():

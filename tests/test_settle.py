@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import settle
+from measure.trim_decks import settle_counts
 from measure.codes import MeasureError
 
 SOURCE = """module trim_search #(
@@ -45,16 +46,18 @@ def record(codes=CODES, hold=HOLD, tau=TAU, creep=0.0):
 
 
 def expected_residue(bit, size_codes):
-    return OVERSHOOT * CODE_STEP * size_codes * np.exp(-COUNTS[bit] * settle.TRIM_PERIOD / TAU)
+    return OVERSHOOT * CODE_STEP * size_codes * np.exp(-COUNTS[bit] * settle.SEARCH_PERIOD / TAU)
 
 
 def test_counts_are_read_from_the_source():
-    assert settle.settle_counts(SOURCE) == COUNTS
+    assert settle_counts(SOURCE) == (COUNTS, 7)
 
 
-def test_missing_count_fails():
-    with pytest.raises(MeasureError):
-        settle.settle_counts(SOURCE.replace("SETTLE2", "SETTLE_2"))
+def test_missing_or_zero_count_fails():
+    with pytest.raises(ValueError):
+        settle_counts(SOURCE.replace("SETTLE2", "SETTLE_2"))
+    with pytest.raises(ValueError, match="SETTLE0 is 0"):
+        settle_counts(SOURCE.replace("SETTLE0 = 20", "SETTLE0 = 0"))
 
 
 def test_steps_and_their_bits():

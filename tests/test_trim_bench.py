@@ -172,8 +172,8 @@ def test_sweep_plan_parts():
 
 
 def test_static_deck_carries_the_plan():
-    deck, parts = trim_decks.static_deck("h", "n", "/root/benches/harness.sp", -40, SUPPLY, 19)
-    assert ".temp -40" in deck and '.include "/root/benches/harness.sp"' in deck
+    deck, parts = trim_decks.static_deck("h", "n", "board/harness.sp", -40, SUPPLY, 19)
+    assert ".temp -40" in deck and '.include "board/harness.sp"' in deck
     assert "next" not in parts and "dc vindex 0 " in deck
     assert "btrim0 trim0_s 0 v = pwl(v(index), 0, 1.2," in deck
     assert "xbank.x" not in deck
@@ -205,7 +205,7 @@ def test_bench_without_corner_fails(tmp_path):
 
 def test_search_deck_holds_target():
     counts = {bit: 10 for bit in range(5)}
-    deck, pattern, done_by, windows = trim_decks.search_deck("h", "n", "/root/benches/harness.sp", "s.vvp", 1.2, counts, 7)
+    deck, pattern, done_by, windows = trim_decks.search_deck("h", "n", "board/harness.sp", "s.vvp", 1.2, counts, 7)
     assert done_by == pytest.approx(trim_decks.falling_edge(windows[-1][1] + 1))
     assert f"vvin vin_s 0 {VMID}" in deck
     assert 'simulation="ivlng"' in deck and "s.vvp" in deck
@@ -389,3 +389,12 @@ def test_slow_ramp_steps_on_clock_edges():
     assert trim_check.RAMP_STEP <= 0.25e-3
     assert values[0] == pytest.approx(VMID - trim_check.RAMP_HALF)
     assert values[-1] == pytest.approx(VMID + trim_check.RAMP_HALF)
+
+
+def test_slow_ramp_check_needs_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MeasureError, match="PDK_ROOT"):
+        trim_check.spice_environment(str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(MeasureError, match="no compiled models"):
+        trim_check.spice_environment(str(tmp_path))
