@@ -65,7 +65,7 @@ Transition k lies at VMID + (k - 8) LSB at tt after trim, with LSB = 20 mV. The 
      - 14.98
      - 18.35
 
-The ss, sf and fs rows are at 2.7 V and 1.08 V, the ff row at 3.6 V and 1.32 V, tt at 3.3 V and 1.2 V. The trim holds level 8 at 27 C; over -40 to 105 C it moves by up to 0.90 LSB (ff, 105 C).
+The ss, sf and fs rows are at 2.7 V and 1.08 V, the ff row at 3.6 V and 1.32 V, tt at 3.3 V and 1.2 V. The trim holds level 8 at 27 C; over -40 to 105 C it moves by up to 0.90 LSB (ff, 105 C, same run, schematic).
 
 Production trim
 ---------------

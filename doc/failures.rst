@@ -72,7 +72,7 @@ With a 1 ns print step the co-simulated search stopped with a time step too smal
 Ramp transitions follow the rail
 --------------------------------
 
-With the faster bank, the ramp bench at tt read T8 at 0.472 V on the rising half, against 0.490 V static. At 2 mV/ns the bank's current swings faster than the 2 MHz regulator loop follows, and VQ moves with it. This is the full-scale ripple case of the second review, and stays open. Transitions for trim, drift and supply shift are taken from short ramps about level 8.
+With the faster bank, the ramp bench at tt read T8 at 0.472 V on the rising half, against 0.490 V static. At 2 mV/ns the bank's current swings faster than the 2 MHz regulator loop follows, and VQ moves with it. This is the full-scale ripple case of the second review, and stays open. Transitions for trim, drift and supply shift were then taken from short ramps about level 8; trim, drift, DNL and span now come from the static transfer, and the supply shift from a ramp of 8 samples about the static trip.
 
 Trim range short at fs_cold
 ---------------------------
@@ -348,4 +348,4 @@ The present bank, with level 8's feed-forward inverter on 0.25 um channels, read
 
 The figures above are device figures, read from the inverter's thresholds. The trim bench now reads the window from node voltages, which lie 20 to 70 mV above the device figures, and the same inverter gives 0.256 V at ss_cold and 0.299 V at sf_cold (sign-off run of commit 2b3fcf5, schematic): still short of 0.3 V at both.
 
-A fourth attempt read the window from node voltages with level 8's feed-forward inverter on 0.5 um channels, everything else as in commit 2b3fcf5 (signoff sim at each corner, schematic). A lone inverter on the trimmed rail had read 0.254, 0.272, 0.286, 0.296 and 0.311 V at ss_cold for 0.25, 0.3, 0.35, 0.4 and 0.5 um. In the converter the 0.5 um inverter met the row, 0.313 V at ss_cold and 0.345 V at sf_cold, but level 8 took 684 and 664 ps (rise and fall) at tt against 571 and 577 ps, the delay spread rose from 24.8 to 41.9 ps rms at tt and from 31.3 to 42.5 ps at ss_cold, and the near-Nyquist sine fell from 3.758 to 3.564 bits at tt and from 3.739 to 3.667 bits at ss_cold. The window row was bought with most of the ENOB row's margin, and the model's ENOB rests on the same delays, so the 0.25 um inverter was kept. Slowing the other fourteen levels to match level 8 again would cost the sine codes and the words after jumps that are already short.
+A fourth attempt read the window from node voltages with level 8's feed-forward inverter on 0.5 um channels, everything else as in commit 2b3fcf5 (signoff sim at each corner, schematic). A dc sweep of the inverter alone on the trimmed rail (ngspice with the ss_cold models, schematic, outside signoff) had read 0.254, 0.272, 0.286, 0.296 and 0.311 V for 0.25, 0.3, 0.35, 0.4 and 0.5 um. In the converter the 0.5 um inverter met the row, 0.313 V at ss_cold and 0.345 V at sf_cold, but level 8 took 684 and 664 ps (rise and fall) at tt against 571 and 577 ps, the delay spread rose from 24.8 to 41.9 ps rms at tt and from 31.3 to 42.5 ps at ss_cold, and the near-Nyquist sine fell from 3.758 to 3.564 bits at tt and from 3.739 to 3.667 bits at ss_cold. The window row was bought with most of the ENOB row's margin, and the model's ENOB rests on the same delays, so the 0.25 um inverter was kept. Slowing the other fourteen levels to match level 8 again would cost the sine codes and the words after jumps that are already short.
