@@ -7,41 +7,42 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from measure.levels import LSB, VMID  # noqa: E402
 
-# level: quantizer nmos w, l and pmos w, l in um, pmos fingers
+# level: quantizer nmos and pmos as (finger width, length, fingers) in um; every
+# finger width and length lies on the kit's 5 nm grid, which its PCells snap to
 QUANTIZERS = {
-    1: (14.424, 0.52, 3.873, 0.293, 1),
-    2: (10.846, 0.618, 3.961, 0.328, 1),
-    3: (8.655, 0.696, 4.145, 0.347, 1),
-    4: (7.336, 0.735, 4.555, 0.346, 1),
-    5: (6.078, 0.799, 4.834, 0.352, 1),
-    6: (5.409, 0.802, 5.508, 0.332, 1),
-    7: (6.978, 0.555, 9.209, 0.215, 1),
-    8: (5.344, 1.31, 9.213, 0.461, 1),
-    9: (5.092, 0.597, 11.114, 0.2, 1),
-    10: (3.704, 0.716, 10.389, 0.224, 1),
-    11: (2.973, 0.769, 10.894, 0.224, 1),
-    12: (2.624, 0.738, 12.924, 0.2, 1),
-    13: (2.239, 0.795, 14.497, 0.2, 3),
-    14: (2.466, 0.857, 22.331, 0.2, 4),
-    15: (2.83, 0.922, 36.683, 0.2, 6),
+    1: ((14.425, 0.520, 1), (3.875, 0.295, 1)),
+    2: ((10.845, 0.620, 1), (3.960, 0.330, 1)),
+    3: ((8.655, 0.695, 1), (4.145, 0.345, 1)),
+    4: ((7.335, 0.735, 1), (4.555, 0.345, 1)),
+    5: ((6.080, 0.800, 1), (4.835, 0.350, 1)),
+    6: ((5.410, 0.800, 1), (5.510, 0.330, 1)),
+    7: ((6.980, 0.555, 1), (9.210, 0.215, 1)),
+    8: ((5.345, 1.310, 1), (9.215, 0.460, 1)),
+    9: ((5.090, 0.595, 1), (11.115, 0.200, 1)),
+    10: ((3.705, 0.715, 1), (10.390, 0.225, 1)),
+    11: ((2.975, 0.770, 1), (10.895, 0.225, 1)),
+    12: ((2.625, 0.740, 1), (12.925, 0.200, 1)),
+    13: ((2.240, 0.795, 1), (4.830, 0.200, 3)),
+    14: ((2.465, 0.855, 1), (5.585, 0.200, 4)),
+    15: ((2.830, 0.920, 1), (6.115, 0.200, 6)),
 }
 
-# level: feed-forward inverter nmos w, l and pmos w, l in um
-INVERTERS = {k: ((0.5, 0.4), (1.5, 0.4)) for k in range(1, 16)}
+# level: feed-forward inverter nmos and pmos, as above
+INVERTERS = {k: ((0.5, 0.4, 1), (1.5, 0.4, 1)) for k in range(1, 16)}
 INVERTERS.update({
-    1: ((0.5, 0.4), (1.0, 0.4)),
-    2: ((0.5, 0.4), (1.1, 0.4)),
-    3: ((0.5, 0.4), (1.2, 0.4)),
-    4: ((0.5, 0.4), (1.3, 0.4)),
-    7: ((0.5, 0.7), (1.5, 0.7)),
-    8: ((0.5, 0.25), (1.5, 0.25)),
-    9: ((0.5, 0.65), (1.5, 0.65)),
-    10: ((0.5, 0.5), (1.5, 0.5)),
-    11: ((0.42, 0.4), (1.5, 0.4)),
-    12: ((0.4, 0.4), (1.5, 0.4)),
-    13: ((0.33, 0.4), (1.5, 0.4)),
-    14: ((0.28, 0.4), (1.5, 0.4)),
-    15: ((0.22, 0.4), (1.5, 0.4)),
+    1: ((0.5, 0.4, 1), (1.0, 0.4, 1)),
+    2: ((0.5, 0.4, 1), (1.1, 0.4, 1)),
+    3: ((0.5, 0.4, 1), (1.2, 0.4, 1)),
+    4: ((0.5, 0.4, 1), (1.3, 0.4, 1)),
+    7: ((0.5, 0.7, 1), (1.5, 0.7, 1)),
+    8: ((0.5, 0.25, 1), (1.5, 0.25, 1)),
+    9: ((0.5, 0.65, 1), (1.5, 0.65, 1)),
+    10: ((0.5, 0.5, 1), (1.5, 0.5, 1)),
+    11: ((0.42, 0.4, 1), (1.5, 0.4, 1)),
+    12: ((0.4, 0.4, 1), (1.5, 0.4, 1)),
+    13: ((0.33, 0.4, 1), (1.5, 0.4, 1)),
+    14: ((0.28, 0.4, 1), (1.5, 0.4, 1)),
+    15: ((0.22, 0.4, 1), (1.5, 0.4, 1)),
 })
 
 # the reasons for each level's sizes
@@ -56,6 +57,17 @@ INVERTER_REASONS.update({k: ("narrow, higher threshold for a faster rise", "long
 INVERTER_REASONS[8] = ("short, less gain and Miller capacitance on q8", "balanced against the nmos")
 
 
+def devices(k, quantizers=QUANTIZERS, inverters=INVERTERS):
+    """Level k's four devices as (name, model, drain, gate, source, bulk, finger width, length, fingers)."""
+    (qn, qp), (fn, fp) = quantizers[k], inverters[k]
+    return [
+        (f"xqn{k}", "sg13_lv_nmos", f"q{k}", "VIN", "VSS", "VSS", *qn),
+        (f"xqp{k}", "sg13_lv_pmos", f"q{k}", "VIN", "VQ", "VQ", *qp),
+        (f"xfn{k}", "sg13_lv_nmos", f"T{k}", f"q{k}", "VSS", "VSS", *fn),
+        (f"xfp{k}", "sg13_lv_pmos", f"T{k}", f"q{k}", "VQ", "VQ", *fp),
+    ]
+
+
 def netlist(quantizers=QUANTIZERS, inverters=INVERTERS):
     ports = " ".join(f"T{k}" for k in range(15, 0, -1))
     lines = [
@@ -66,8 +78,6 @@ def netlist(quantizers=QUANTIZERS, inverters=INVERTERS):
     ]
     quantizer_note = inverter_note = None
     for k in range(1, 16):
-        wn, ln, wp, lp, fingers = quantizers[k]
-        (fwn, fln), (fwp, flp) = inverters[k]
         trip = VMID + (k - 8) * LSB
         lines += ["", f"* level {k}, trip {trip:.3f} V"]
 
@@ -79,12 +89,9 @@ def netlist(quantizers=QUANTIZERS, inverters=INVERTERS):
             inverter_note = INVERTER_REASONS[k]
             lines.append(f"* inverter from here: nmos {inverter_note[0]}, pmos {inverter_note[1]}")
 
-        lines += [
-            f"xqn{k} q{k} VIN VSS VSS sg13_lv_nmos w={wn:.3f}u l={ln:.3f}u ng=1 m=1",
-            f"xqp{k} q{k} VIN VQ VQ sg13_lv_pmos w={wp:.3f}u l={lp:.3f}u ng={fingers} m=1",
-            f"xfn{k} T{k} q{k} VSS VSS sg13_lv_nmos w={fwn}u l={fln}u ng=1 m=1",
-            f"xfp{k} T{k} q{k} VQ VQ sg13_lv_pmos w={fwp}u l={flp}u ng=1 m=1",
-        ]
+        for name, model, drain, gate, source, bulk, width, length, fingers in devices(k, quantizers, inverters):
+            total = round(width * fingers, 3)
+            lines.append(f"{name} {drain} {gate} {source} {bulk} {model} w={total:g}u l={length:g}u ng={fingers} m=1")
     lines += ["", ".ends tiq_bank", ""]
     return "\n".join(lines)
 
