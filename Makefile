@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/quatiq.toml
 
-.PHONY: setup ramp test signoff bench crossings mismatch trim-check clean
+.PHONY: setup ramp test signoff bench crossings mismatch trim-check rules clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -50,6 +50,15 @@ trim-check: setup
 	python3 -m measure.trim_check build/trim_check/ss_cold/spec/trim/ss_cold || status=1; \
 	signoff sim $(CONFIG) trim --corner tt --samples 2 -j 1 --out build/trim_check/sample; \
 	python3 -m measure.trim_check build/trim_check/sample/spec/trim/tt_sample_1 || status=1; \
+	exit $$status
+
+# LU.b and wide-metal spacing of the drawn bank, measured beside the kit's DRC
+GDS ?= build/layout/tiq_bank.gds
+CELL ?= tiq_bank
+rules: setup
+	status=0; \
+	python3 layout/latchup.py $(GDS) $(CELL) || status=1; \
+	python3 layout/wide_metal.py $(GDS) $(CELL) || status=1; \
 	exit $$status
 
 clean:

@@ -205,7 +205,17 @@ make signoff                           # the whole sign-off run, every bench at 
 make crossings                         # outside CI: shortest benches at the range crossings (doc/crossings.rst)
 make mismatch                          # outside CI: 30 mismatch samples of the bank at the cold corners (doc/mismatch.rst)
 make trim-check                        # outside CI: static T8 against a slow ramp at tt, ss_cold and one sample; the search at 2 ns
+make rules                             # LU.b and wide-metal spacing of the drawn bank (GDS=, CELL= to change the input)
 ```
+
+Two of the kit's rules are also measured by the project's own scripts, which take a GDS file and optionally a cell (`python3 layout/latchup.py GDS [CELL]`), flatten the cell and print one figure on their last line. The layer numbers, the layer derivations and the rule values are read from the kit's KLayout tech files under $PDK_ROOT at every run.
+
+| script | figure | rule |
+|---|---|---|
+| layout/latchup.py | lu_b_distance, the largest distance (um) from N+ Activ outside NWell to a contacted pSD Activ tie | LU.b, at most 20 um |
+| layout/wide_metal.py | wide_metal_margin, the smallest space beside a wide line less what its rule asks (um), with its layer and place | M1.e, M1.f, Mn.e, Mn.f and TM2.bR |
+
+The distance is an upper bound within 3 nm of the true one, and spaces are exact to the 1 nm database unit. A space more than 1 um above its rule is not measured, so a cell with no wide line near another shape reads a margin of inf. Each script exits with 1 on a violation and with 2 when it cannot measure: a missing file, cell or kit, an unreadable file, no N+ area or no substrate tie (LU.b), or no metal (wide metal).
 
 The CPU time of each run of a sign-off run is read with `python3 -m measure.cpu_watch FILE` started beside it and stopped after it, and `python3 -m measure.cpu_watch --table FILE` prints the table.
 
@@ -219,6 +229,7 @@ The CPU time of each run of a sign-off run is read with `python3 -m measure.cpu_
 | benches/ | plain ngspice decks; harness.sp is the test board that the whole-converter decks include, code16.sp its trim pins at code 16 |
 | rtl/ | the trim search (SystemVerilog) |
 | measure/ | measurements in Python (numpy, scipy), run after the benches |
+| layout/ | the project's own rule measurements of the drawn layout (klayout) |
 | tests/ | tests of the measurement code, the encoder's netlist and the retyped decks; tests/cases/ holds their inputs and tests/faults/ the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures and datasheet |
