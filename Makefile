@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/quatiq.toml
 
-.PHONY: setup ramp test signoff bench crossings mismatch trim-check clean
+.PHONY: setup layout layout-png ramp test signoff bench crossings mismatch trim-check clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -12,6 +12,14 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
+# the drawn quantizer bank, from the size table in spice/tiq_bank.py
+layout: setup
+	python3 layout/tiq_bank.py build/layout/tiq_bank.gds
+
+# its picture for the documents
+layout-png: layout
+	python3 layout/plot.py build/layout/tiq_bank.gds doc/tiq_bank_layout.png
+
 # whole converter, slow triangle at the typical corner
 ramp: setup
 	signoff sim $(CONFIG) ramp --corner tt
@@ -19,7 +27,7 @@ ramp: setup
 test: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_cold

@@ -160,6 +160,31 @@ Each bench sets its time step from what it must resolve, and the clock edges set
 | latch | 5 ps | 20 ps | the coarser step read the node peak 0.147 V instead of 0.176 V at tt and the decision 0.450 instead of 0.429 ns at ss_cold, so 5 ps is kept |
 
 
+### Drawn bank
+
+The quantizer bank is drawn by layout/tiq_bank.py (`make layout`) with the kit's PCells, one at a time, from the size table in spice/tiq_bank.py, so the layout follows every refit of the table. The script stops before drawing when a finger width or length is off the kit's 5 nm grid, when a finger under 0.3 um is no multiple of 10 nm (the PCell would leave it without contacts), or when a device is too wide for the tie rows to reach across it.
+
+The fifteen levels stand in one row in level order, each a quantizer followed by its feed-forward inverter, and every device is drawn in the same orientation. The NMOS devices hang below a 1.79 um band and the PMOS devices stand above it, so drains and gates meet in the band and the sources run out to the rails. VIN runs straight along the band on Metal2 over the quantizers' gate contacts. A dummy pair with the sizes of level 1 stands at the left end and one with those of level 15 at the right. Each dummy has every terminal on its own rail (VSS for the NMOS, VQ for the PMOS), so LVS drops it. A p+ tie row under VSS is what holds LU.b for the middle levels (every NMOS active lies within 15.3 um of it), with a p+ tie at each end, and an n+ tie row under VQ holds LU.a. VQ and VSS are each 2 um of Metal1 over 2 um of Metal2, good for 6 mA at the process specification's current densities. The outputs q1 to q15 are labelled, so extraction keeps their names (v(xdut.xbank.q8) in a bench).
+
+![The drawn quantizer bank](doc/tiq_bank_layout.png)
+
+`signoff run signoff/tiq_bank.toml` judges the drawn bank alone with its DNL on an ideal 1.10 V rail, on the netlist that Magic extracts with capacitance:
+
+| figure | value |
+|---|---|
+| cell size | 61.2 by 33.9 um (2076 um²) |
+| DRC, the kit's deck | no violation |
+| LVS | 60 devices and 18 ports match |
+| wiring capacitance | 80.9 fF, 31.0 fF of it on VIN |
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| bank DNL, extracted (LSB, limit 0.2) | 0.021 | 0.156 | 0.062 | 0.159 | 0.046 |
+| input capacitance, worst, extracted (fF) | 1596 | 1756 | 1467 | 1662 | 1776 |
+| input capacitance, worst, schematic (fF) | 1718 | 1915 | 1619 | 1813 | 1925 |
+
+Capacitance does not move a DC transfer, so the schematic of the same table gives the same DNL (`signoff sim signoff/tiq_bank.toml bank_dc --schematic`). The extracted input capacitance is lower than the schematic's, mostly because the schematic's devices carry the models' pre-layout allowance for gate overlap (pre_layout=1), which the extracted devices drop in favour of the drawn wiring.
+
 ### CPU time
 
 The sign-off run of commit 2b3fcf5 on a clean clone (`.ci/run`, 8 cores, empty HOME) took 18 minutes from start to end and 110.7 CPU minutes in its ngspice processes, within the 120 CPU minutes that the schematic benches and the regulator fault may take, with no run over 12 minutes. The shell's `times` at the end of `.ci/run` read 110.8 user and 0.5 system minutes for everything that it started, tests and packages among them. Each run's figure is the user and system time of its ngspice processes, read from the process table every half second while the run went on (`python3 -m measure.cpu_watch`, outside CI); the trim bench's own print of its processes' CPU time agrees with it to within a second. The budgets are the plan's, from the architecture's CI table.
@@ -205,6 +230,9 @@ make signoff                           # the whole sign-off run, every bench at 
 make crossings                         # outside CI: shortest benches at the range crossings (doc/crossings.rst)
 make mismatch                          # outside CI: 30 mismatch samples of the bank at the cold corners (doc/mismatch.rst)
 make trim-check                        # outside CI: static T8 against a slow ramp at tt, ss_cold and one sample; the search at 2 ns
+make layout                            # the drawn quantizer bank, build/layout/tiq_bank.gds
+make layout-png                        # its picture, doc/tiq_bank_layout.png
+make signoff CONFIG=signoff/tiq_bank.toml   # the drawn bank alone: DRC, LVS, extraction and its DNL
 ```
 
 The CPU time of each run of a sign-off run is read with `python3 -m measure.cpu_watch FILE` started beside it and stopped after it, and `python3 -m measure.cpu_watch --table FILE` prints the table.
@@ -217,8 +245,9 @@ The CPU time of each run of a sign-off run is read with `python3 -m measure.cpu_
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits; tiq_bank.spice is typed out by tiq_bank.py from its size table |
 | benches/ | plain ngspice decks; harness.sp is the test board that the whole-converter decks include, code16.sp its trim pins at code 16 |
+| layout/ | the drawn quantizer bank (klayout.db and the kit's PCells) and the script that draws its picture |
 | rtl/ | the trim search (SystemVerilog) |
 | measure/ | measurements in Python (numpy, scipy), run after the benches |
 | tests/ | tests of the measurement code, the encoder's netlist and the retyped decks; tests/cases/ holds their inputs and tests/faults/ the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole converter, and the drawn bank alone), the locked limits and the pending list |
 | doc/ | design review, design failures and datasheet |
