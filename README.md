@@ -164,7 +164,7 @@ Each bench sets its time step from what it must resolve, and the clock edges set
 
 The quantizer bank is drawn by layout/tiq_bank.py (`make layout`) with the kit's PCells, one at a time, from the size table in spice/tiq_bank.py, so the layout follows every refit of the table. The script stops before drawing when a finger width or length is off the kit's 5 nm grid, when a finger under 0.3 um is no multiple of 10 nm (the PCell would leave it without contacts), or when a device is too wide for the tie rows to reach across it.
 
-The fifteen levels stand in one row in level order, each a quantizer followed by its feed-forward inverter, and every device is drawn in the same orientation. The NMOS devices hang below a 1.79 um band and the PMOS devices stand above it, so drains and gates meet in the band and the sources run out to the rails. VIN runs straight along the band on Metal2 over the quantizers' gate contacts. A dummy pair with the sizes of level 1 stands at the left end and one with those of level 15 at the right. Each dummy has every terminal on its own rail (VSS for the NMOS, VQ for the PMOS), so LVS drops it. A p+ tie row under VSS is what holds LU.b for the middle levels (every NMOS active lies within 15.3 um of it), with a p+ tie at each end, and an n+ tie row under VQ holds LU.a. VQ and VSS are each 2 um of Metal1 over 2 um of Metal2, good for 6 mA at the process specification's current densities. The outputs q1 to q15 are labelled, so extraction keeps their names (v(xdut.xbank.q8) in a bench).
+The fifteen levels stand in one row in level order, each a quantizer followed by its feed-forward inverter, and every device is drawn in the same orientation. The NMOS devices hang below a 1.79 um band and the PMOS devices stand above it, so drains and gates meet in the band and the sources run out to the rails. VIN runs straight along the band on Metal2 over the quantizers' gate contacts. A dummy pair with the sizes of level 1 stands at the left end and one with those of level 15 at the right. Each dummy has every terminal on its own rail (VSS for the NMOS, VQ for the PMOS), so LVS drops it. A p+ tie row under VSS is what holds LU.b for the middle levels (every NMOS active lies within 15.3 um of it, and without the row the kit's deck reports 11 of them), with a p+ tie at each end, and an n+ tie row under VQ holds LU.a. VQ and VSS are each 2 um of Metal1 over 2 um of Metal2, good for 6 mA at the process specification's current densities. The outputs q1 to q15 are labelled, so extraction keeps their names (v(xdut.xbank.q8) in a bench).
 
 ![The drawn quantizer bank](doc/tiq_bank_layout.png)
 
@@ -176,6 +176,7 @@ The fifteen levels stand in one row in level order, each a quantizer followed by
 | DRC, the kit's deck | no violation |
 | LVS | 60 devices and 18 ports match |
 | wiring capacitance | 80.9 fF, 31.0 fF of it on VIN |
+| CPU time, drawing and the whole run | 23 s |
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|
