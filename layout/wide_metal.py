@@ -19,7 +19,7 @@ for number in range(2, 6):
 RULES.append(("TopMetal2.drawing", "TM2.bR", "TM2_bR"))
 
 # spaces up to this far above a rule's value are measured; wider ones are not reported
-WINDOW = 1.0
+WINDOW = 5.0
 
 
 def projection(first, second):

@@ -21,8 +21,7 @@ xlatch t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 CLK
 xenc q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 clkb D3 D2 D1 D0 VDD VSS encoder
 
 * wire load estimates
-* VIN runs along the 15 quantizers, about 150 um of Metal2
-cw_vin VIN VSS 25f
+* VIN's run along the quantizers' gates is in the drawn bank's extraction, in place of its 25 fF estimate
 cw_vtap vtap VSS 10f
 cw_vfb vfb VSS 10f
 * pass gate route, OTA to pass device

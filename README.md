@@ -244,7 +244,7 @@ Two of the kit's rules are also measured by the project's own scripts, which tak
 | layout/latchup.py | lu_b_distance, the largest distance (um) from N+ Activ outside NWell to a contacted pSD Activ tie | LU.b, at most 20 um |
 | layout/wide_metal.py | wide_metal_margin, the smallest space beside a wide line less what its rule asks (um), with its layer and place | M1.e, M1.f, Mn.e, Mn.f and TM2.bR |
 
-The distance is an upper bound within 3 nm of the true one, and spaces are exact to the 1 nm database unit. A space more than 1 um above its rule is not measured, so a cell with no wide line near another shape reads a margin of inf. Each script exits with 1 on a violation and with 2 when it cannot measure: a missing file, cell or kit, an unreadable file, no N+ area or no substrate tie (LU.b), or no metal (wide metal).
+The distance is an upper bound within 3 nm of the true one, and spaces are exact to the 1 nm database unit. A space more than 5 um above its rule is not measured, so a cell with no wide line near another shape reads a margin of inf. Each script exits with 1 on a violation and with 2 when it cannot measure: a missing file, cell or kit, an unreadable file, no N+ area or no substrate tie (LU.b), or no metal (wide metal).
 
 The CPU time of each run of a sign-off run is read with `python3 -m measure.cpu_watch FILE` started beside it and stopped after it, and `python3 -m measure.cpu_watch --table FILE` prints the table.
 
