@@ -46,7 +46,6 @@ xct1 tap 0 cap_cmim w=30u l=30u m=1
 xct2 tap 0 cap_cmim w=30u l=30u m=1
 xct3 tap 0 cap_cmim w=30u l=30u m=1
 xct4 tap 0 cap_cmim w=30u l=30u m=1
-cw_vin vin 0 25f
 cw_vtap vtap 0 10f
 cw_vfb vfb 0 10f
 cw_gate gate 0 15f

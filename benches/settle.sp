@@ -15,14 +15,14 @@ rvref vref_s vref 10
 iibias vddh ibias 10u
 ribias vddh ibias 10meg
 
-* trim codes from tester pins, held 16 us each, 1 ns edges: 0 at power-up,
+* trim codes from tester pins, held 24 us each, 1 ns edges: 0 at power-up,
 * a search that drops every bit (16 8 4 2 1), a restart from 1 that keeps
 * every bit (16 24 28 30 31), and a restart from 31 to 16 and 24
-vtrim4 trim4_s 0 pwl(0 0 16u 0 16.001u {vdd} 32u {vdd} 32.001u 0 96u 0 96.001u {vdd})
-vtrim3 trim3_s 0 pwl(0 0 32u 0 32.001u {vdd} 48u {vdd} 48.001u 0 112u 0 112.001u {vdd} 176u {vdd} 176.001u 0 192u 0 192.001u {vdd})
-vtrim2 trim2_s 0 pwl(0 0 48u 0 48.001u {vdd} 64u {vdd} 64.001u 0 128u 0 128.001u {vdd} 176u {vdd} 176.001u 0)
-vtrim1 trim1_s 0 pwl(0 0 64u 0 64.001u {vdd} 80u {vdd} 80.001u 0 144u 0 144.001u {vdd} 176u {vdd} 176.001u 0)
-vtrim0 trim0_s 0 pwl(0 0 80u 0 80.001u {vdd} 96u {vdd} 96.001u 0 160u 0 160.001u {vdd} 176u {vdd} 176.001u 0)
+vtrim4 trim4_s 0 pwl(0 0 24u 0 24.001u {vdd} 48u {vdd} 48.001u 0 144u 0 144.001u {vdd})
+vtrim3 trim3_s 0 pwl(0 0 48u 0 48.001u {vdd} 72u {vdd} 72.001u 0 168u 0 168.001u {vdd} 264u {vdd} 264.001u 0 288u 0 288.001u {vdd})
+vtrim2 trim2_s 0 pwl(0 0 72u 0 72.001u {vdd} 96u {vdd} 96.001u 0 192u 0 192.001u {vdd} 264u {vdd} 264.001u 0)
+vtrim1 trim1_s 0 pwl(0 0 96u 0 96.001u {vdd} 120u {vdd} 120.001u 0 216u 0 216.001u {vdd} 264u {vdd} 264.001u 0)
+vtrim0 trim0_s 0 pwl(0 0 120u 0 120.001u {vdd} 144u {vdd} 144.001u 0 240u 0 240.001u {vdd} 264u {vdd} 264.001u 0)
 rtrim4 trim4_s trim4 1k
 rtrim3 trim3_s trim3 1k
 rtrim2 trim2_s trim2 1k
@@ -49,7 +49,6 @@ xct1 tap 0 cap_cmim w=30u l=30u m=1
 xct2 tap 0 cap_cmim w=30u l=30u m=1
 xct3 tap 0 cap_cmim w=30u l=30u m=1
 xct4 tap 0 cap_cmim w=30u l=30u m=1
-cw_vin vin 0 25f
 cw_vtap vtap 0 10f
 cw_vfb vfb 0 10f
 cw_gate gate 0 15f
@@ -82,7 +81,7 @@ save vq trim4_s trim3_s trim2_s trim1_s trim0_s
 set wr_singlescale
 set wr_vecnames
 * the rail's tail is microseconds long and the pin edges set their own steps
-tran 500n 208u 0 500n
+tran 500n 312u 0 500n
 wrdata settle.txt v(trim4_s) v(trim3_s) v(trim2_s) v(trim1_s) v(trim0_s) v(vq)
 .endc
 .end

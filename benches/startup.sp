@@ -59,7 +59,6 @@ xct1 tap 0 cap_cmim w=30u l=30u m=1
 xct2 tap 0 cap_cmim w=30u l=30u m=1
 xct3 tap 0 cap_cmim w=30u l=30u m=1
 xct4 tap 0 cap_cmim w=30u l=30u m=1
-cw_vin vin 0 25f
 cw_vtap vtap 0 10f
 cw_vfb vfb 0 10f
 cw_gate gate 0 15f
@@ -98,7 +97,7 @@ wrdata startup_ramp_1us.txt v(vddh) v(vdd) v(vref) i(vbias) v(vq) v(vtap)
 alterparam ramp = 100u
 reset
 * 100 ns steps stall the solver at sf_cold near 1.8 V of VDDH
-tran 100n 110u 0 30n
+tran 100n 110u 0 20n
 wrdata startup_ramp_100us.txt v(vddh) v(vdd) v(vref) i(vbias) v(vq) v(vtap)
 alterparam ramp = 1u
 alterparam tbias = 4u

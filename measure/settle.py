@@ -12,8 +12,9 @@ SEARCH_SOURCE = "rtl/trim_search.sv"
 NOMINAL = 16
 BITS = 5
 PINS = [f"v(trim{bit}_s)" for bit in range(BITS - 1, -1, -1)]
-# a quarter of a trim step, for the settling times printed beside the residue
-RESIDUE_LIMIT = 2.9e-3
+# the residue to which the search's settle counts are sized, for the settling
+# times printed beside the largest residue
+RESIDUE_LIMIT = 0.1e-3
 # pins that cross within this span belong to one code change, and the final
 # value is read this long before the next one
 EDGE_SPAN = 10e-9

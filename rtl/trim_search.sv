@@ -1,19 +1,21 @@
 `timescale 1ns/1ps
 
-// Settle counts are in cycles of the tester's 25 MHz trim clock: twice the
-// time after which VQ stays within a quarter of a trim step (2.9 mV) of its
-// final value at ss_cold, the slowest corner, after that bit's trial steps
-// (8, 4, 2 and 1 codes either way), rounded up. The settle bench prints these
-// times. SETTLE4 covers the first step to the nominal code from code 0 and the
-// return to it when a finished search is started again (up to 16 codes).
-// The reference filters of the rail's shunt leave a tail of several
-// microseconds after each step, hence hundreds of cycles.
+// Settle counts are in cycles of the tester's 25 MHz trim clock: 1.1 times
+// the longest time, over the five corners, after which VQ stays within 0.1 mV
+// of its final value after that bit's trial steps (8, 4, 2 and 1 codes either
+// way), rounded up. A decision then sees T8 within 0.05 mV of its settled
+// value; at a quarter of a trim step (2.9 mV) the tail moved T8 by up to
+// 0.3 mV and a part whose next code lay that close below the target ended one
+// code low. The settle bench prints these times. SETTLE4 covers the first step
+// to the nominal code from code 0 and the return to it when a finished search
+// is started again (up to 16 codes). The reference filters of the rail's shunt
+// leave a tail of several microseconds after each step, hence hundreds of cycles.
 module trim_search #(
-  parameter int SETTLE4 = 223,
-  parameter int SETTLE3 = 242,
-  parameter int SETTLE2 = 173,
-  parameter int SETTLE1 = 190,
-  parameter int SETTLE0 = 153,
+  parameter int SETTLE4 = 501,
+  parameter int SETTLE3 = 444,
+  parameter int SETTLE2 = 371,
+  parameter int SETTLE1 = 289,
+  parameter int SETTLE0 = 225,
   parameter int SAMPLES = 7
 ) (
   input  logic       clk,
