@@ -24,6 +24,12 @@ xkeep qb Q VDD VSS sg13g2_inv_1
 xkeepp Q qb VDD VDD sg13_lv_pmos w=0.3u l=0.6u ng=1 m=1 $ weak keeper, overridden by the drivers
 xkeepn Q qb VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 m=1 $ weak keeper, overridden by the drivers
 
+* dummy loads, so that each regenerative output carries one inverter input and one
+* 1u/0.13u gate; with xinvp on outp and xdrvn on outn alone the slice decided
+* more than 50 mV off balance at fs_cold
+xinvn loadn outn VDD VSS sg13g2_inv_1 $ matches xinvp on outp
+xloadp VSS outp VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ matches xdrvn on outn
+
 .ends latch_slice
 
 .subckt latch_bank T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 CLK
