@@ -349,3 +349,23 @@ The present bank, with level 8's feed-forward inverter on 0.25 um channels, read
 The figures above are device figures, read from the inverter's thresholds. The trim bench now reads the window from node voltages, which lie 20 to 70 mV above the device figures, and the same inverter gives 0.256 V at ss_cold and 0.299 V at sf_cold (sign-off run of commit 2b3fcf5, schematic): still short of 0.3 V at both.
 
 A fourth attempt read the window from node voltages with level 8's feed-forward inverter on 0.5 um channels, everything else as in commit 2b3fcf5 (signoff sim at each corner, schematic). A dc sweep of the inverter alone on the trimmed rail (ngspice with the ss_cold models, schematic, outside signoff) had read 0.254, 0.272, 0.286, 0.296 and 0.311 V for 0.25, 0.3, 0.35, 0.4 and 0.5 um. In the converter the 0.5 um inverter met the row, 0.313 V at ss_cold and 0.345 V at sf_cold, but level 8 took 684 and 664 ps (rise and fall) at tt against 571 and 577 ps, the delay spread rose from 24.8 to 41.9 ps rms at tt and from 31.3 to 42.5 ps at ss_cold, and the near-Nyquist sine fell from 3.758 to 3.564 bits at tt and from 3.739 to 3.667 bits at ss_cold. The window row was bought with most of the ENOB row's margin, and the model's ENOB rests on the same delays, so the 0.25 um inverter was kept. Slowing the other fourteen levels to match level 8 again would cost the sine codes and the words after jumps that are already short.
+
+Bank sizes off the kit's grid
+-----------------------------
+
+The bank's size table held widths and lengths to 1 nm (3.873 by 0.293 um for level 1's PMOS, for one), and the kit's PCells snap every finger width and length to the 5 nm grid without a word, so the drawn bank would not have been the one simulated. The table now holds each device as a finger width, a length and a finger count, all on the grid, and the layout script stops on a size off it. Rounding alone moved the trips at tt by up to 0.3 mV (level 1 from 0.34999 to 0.34973 V, bank_dc by signoff sim of commits 7564de7 and d6d4f80, schematic). Each NMOS width was then refitted in 5 nm steps from one run with every NMOS 1 % wider, which left every trip at tt within 0.08 mV of its target (signoff sim of commit 1b4e059, schematic). The bank's DNL on the ideal rail reads 0.022, 0.157, 0.050, 0.160 and 0.058 LSB at tt, ss_cold, ff_hot, sf_cold and fs_cold, against 0.028, 0.163, 0.051, 0.166 and 0.053 before.
+
+Rule errors of the first drawn bank
+-----------------------------------
+
+The first drawing of the bank failed the kit's DRC deck in three ways. End ties that overlapped the tie row merged their contacts into bars, and now reach the rail apart from the row. PMOS devices of unequal heights side by side left narrow gaps in their own pSD (pSD.b), and one pSD rectangle now covers the whole PMOS row. The Metal1 of each gate contact's via stack was under the minimum area (M1.d) and is padded. For actives narrower than 0.3 um the PCell's Metal1 stripe also stops 20 nm short of the active's edge, so the script draws the whole stripe before running it out to the rail.
+
+Start-up stalled at sf_cold with the drawn bank
+-----------------------------------------------
+
+With the extracted bank, the start-up bench stopped at sf_cold with a time step too small at node vddh at 65 us of the 100 us ramp, near 1.8 V of VDDH, where the 30 ns step limit had been enough for the schematic (sign-off run of commit 3885ffe). A 20 ns limit on that ramp runs through at all five corners (signoff sim of each corner, extracted bank), and costs about 6 s more a run.
+
+Search one code below the static bracket
+----------------------------------------
+
+With the extracted bank, the trim bench's bracket check voided two of its 13 runs (sign-off run of commit 3885ffe). At sf_cold the search ended on code 11, where code 12's static T8 lay 0.16 mV below VMID, and in tt sample 6 it ended on code 16, where code 17's lay 0.09 mV below. Each of these decisions was unanimous over its 7 samples. At sf_cold VQ was still 0.31 mV above its final value at code 12's samples, which moves T8 by 0.16 mV, so the rail's residue at a quarter of a trim step (2.9 mV) was enough to flip it. The settle counts are now 1.1 times the longest time, over the five corners, after which VQ stays within 0.1 mV of its final value (501, 444, 371, 289 and 225 clocks for bits 4 to 0, settle bench, extracted bank), and a search takes 74.6 us on the tester. With these counts sf_cold ends on code 12 with an error of 0.007 LSB, and tt sample 6 still ends on code 16 (signoff sim of commit c95683d). With the counts doubled again sample 6 gave the same samples and code (signoff sim, a copy of commit c95683d with 1002, 888, 742, 578 and 450 clocks), so the rail is not the cause there. The converter's clocked decision reads T8 at least 0.09 mV (0.005 LSB) above the static T8 in that sample, which the latch's kickback onto level 8's feed-forward output can explain but no run has isolated. Code 16 leaves that part 0.292 LSB from VMID with a DNL of 0.128 LSB, within both rows' limits, but the bench voids the run, so trim_error_mismatch and dnl_mismatch stay open with these three attempts.
