@@ -368,4 +368,8 @@ With the extracted bank, the start-up bench stopped at sf_cold with a time step 
 Search one code below the static bracket
 ----------------------------------------
 
-With the extracted bank, the trim bench's bracket check voided two of its 13 runs (sign-off run of commit 3885ffe). At sf_cold the search ended on code 11, where code 12's static T8 lay 0.16 mV below VMID, and in tt sample 6 it ended on code 16, where code 17's lay 0.09 mV below. Each of these decisions was unanimous over its 7 samples. At sf_cold VQ was still 0.31 mV above its final value at code 12's samples, which moves T8 by 0.16 mV, so the rail's residue at a quarter of a trim step (2.9 mV) was enough to flip it. The settle counts are now 1.1 times the longest time, over the five corners, after which VQ stays within 0.1 mV of its final value (501, 444, 371, 289 and 225 clocks for bits 4 to 0, settle bench, extracted bank), and a search takes 74.6 us on the tester. With these counts sf_cold ends on code 12 with an error of 0.007 LSB, and tt sample 6 still ends on code 16 (signoff sim of commit c95683d). With the counts doubled again sample 6 gave the same samples and code (signoff sim, a copy of commit c95683d with 1002, 888, 742, 578 and 450 clocks), so the rail is not the cause there. The converter's clocked decision reads T8 at least 0.09 mV (0.005 LSB) above the static T8 in that sample, which the latch's kickback onto level 8's feed-forward output can explain but no run has isolated. Code 16 leaves that part 0.292 LSB from VMID with a DNL of 0.128 LSB, within both rows' limits, but the bench voids the run, so trim_error_mismatch and dnl_mismatch stay open with these three attempts.
+With the extracted bank, the trim bench's bracket check voided two of its 13 runs (sign-off run of commit 3885ffe). At sf_cold the search ended on code 11, where code 12's static T8 lay 0.16 mV below VMID, and in tt sample 6 it ended on code 16, where code 17's lay 0.09 mV below. Each decision was unanimous over its 7 samples. At sf_cold VQ was still 0.31 mV above its final value at code 12's samples, which moves T8 by 0.16 mV, so the rail's residue at a quarter of a trim step (2.9 mV) was enough to flip it.
+
+The first attempt sized the settle counts to 1.1 times the longest time, over the five corners, after which VQ stays within 0.1 mV of its final value (501, 444, 371, 289 and 225 clocks for bits 4 to 0, settle bench, extracted bank). sf_cold then ended on code 12, but fs_cold ended on code 19, where code 20's static T8 lies 0.16 mV below VMID, and tt sample 6 still ended on 16 (sign-off run of commit 437f44f). With level 8's latch input and the tap saved, the search at fs_cold showed that input 113 to 121 mV above the tap before each sampling edge of code 20, and the latch still decided low. One latch slice with ideal inputs decided high only from 39 mV above its tap at tt and 55 mV at fs_cold (ngspice, the kit's tt and fs models, schematic), because its regenerative outputs were loaded unequally: an inverter input on outp and one 1u/0.13u gate on outn.
+
+The second attempt gave each output both loads, a dummy inverter on outn and a dummy gate on outp, and the slice then decided high from 0.4 mV at both corners. All five corners and seven of the eight tt samples now end on their bracket (signoff sim of the trim bench at every corner and sample, commit f5f9337), with the latch decision at 0.16 to 0.41 ns against 0.43 ns before at ss_cold. The third attempt doubled the settle counts once more (1002, 888, 742, 578 and 450 clocks; signoff sim of the tt samples on a copy of commit f5f9337 with those counts and the two nodes saved). In tt sample 6 VQ then lay within 0.01 mV of its static value at code 17 and level 8's latch input stood 69 to 72 mV above the tap before each sampling edge, and all 7 samples still read low. While the latch decides, its input pair's kickback pulls that input down by about 100 mV, where the tap, on 5.4 pF, moves by about 1 mV. With the gain of 1107 from VIN to that input, the decision is therefore made at least 0.06 mV of VIN (0.003 LSB) above the static T8 in this sample, and a part whose next code lies that close below VMID ends one code low, 0.292 LSB from VMID in this sample, within the 0.5 LSB of trim_error. The bench voids such a run, so trim_error_mismatch and dnl_mismatch stay open with these three attempts. The counts of the first attempt are kept.

@@ -63,29 +63,41 @@ def watch(path):
 # build/signoff/NAME/spec/BENCH/CORNER[/SAMPLE]; a fault's runs lie under faults/FAULT/
 RUN = re.compile(r"/spec/(?P<bench>[^/]+)/(?P<where>[^/]+(?:/[^/]+)?)$")
 FAULT = re.compile(r"/faults/(?P<fault>[^/]+)/")
+CONFIG = re.compile(r"/signoff/(?P<config>[^/]+)/(?:spec|faults)/")
 
 
 def run_name(folder):
-    """Group (spec, or the fault's name), bench and run of a run folder."""
-    fault = FAULT.search(folder)
-    group = fault.group("fault") if fault else "spec"
+    """Configuration, group (spec, or the fault's name), bench and run of a run folder."""
     match = RUN.search(folder)
     if match is None:
         return None
-    return group, match.group("bench"), match.group("where")
+    fault = FAULT.search(folder)
+    config = CONFIG.search(folder)
+    return (config.group("config") if config else "", fault.group("fault") if fault else "spec",
+            match.group("bench"), match.group("where"))
 
 
 def table(rows):
-    """Per bench: runs, CPU minutes in all, longest run and where."""
+    """Per bench: runs, CPU minutes in all, longest run and where.
+
+    Benches of any configuration but the one with the most runs are named with
+    their configuration, so that two configurations' runs of one bench stay apart.
+    """
     runs = {}
     for folder, cpu in rows:
         name = run_name(folder)
         if name is None:
             continue
         runs[name] = runs.get(name, 0.0) + cpu
+    counts = {}
+    for config, *_ in runs:
+        counts[config] = counts.get(config, 0) + 1
+    main = max(counts, key=counts.get) if counts else ""
     benches = {}
-    for (group, bench, where), cpu in runs.items():
+    for (config, group, bench, where), cpu in runs.items():
         key = bench if group == "spec" else f"fault {group} ({bench})"
+        if config != main:
+            key = f"{config}: {key}"
         entry = benches.setdefault(key, {"runs": 0, "cpu_s": 0.0, "longest_s": 0.0, "where": ""})
         entry["runs"] += 1
         entry["cpu_s"] += cpu

@@ -12,10 +12,18 @@ def test_stat_line_with_spaces_in_the_name():
 
 def test_run_names():
     root = "q/build/signoff/quatiq"
-    assert cpu_watch.run_name(f"{root}/spec/ramp/ss_cold") == ("spec", "ramp", "ss_cold")
-    assert cpu_watch.run_name(f"{root}/spec/trim/tt/3") == ("spec", "trim", "tt/3")
-    assert cpu_watch.run_name(f"{root}/faults/rail/spec/loop/tt") == ("rail", "loop", "tt")
+    assert cpu_watch.run_name(f"{root}/spec/ramp/ss_cold") == ("quatiq", "spec", "ramp", "ss_cold")
+    assert cpu_watch.run_name(f"{root}/spec/trim/tt/3") == ("quatiq", "spec", "trim", "tt/3")
+    assert cpu_watch.run_name(f"{root}/faults/rail/run/spec/loop/tt") == ("quatiq", "rail", "loop", "tt")
     assert cpu_watch.run_name("q/build/elsewhere") is None
+
+
+def test_two_configurations_of_one_bench_stay_apart():
+    rows = [("q/build/signoff/quatiq/spec/bank_dc/tt", 2.0), ("q/build/signoff/quatiq/spec/ramp/tt", 60.0),
+            ("q/build/signoff/tiq_bank/spec/bank_dc/tt", 3.0)]
+    benches = cpu_watch.table(rows)
+    assert benches["bank_dc"]["cpu_s"] == 2.0
+    assert benches["tiq_bank: bank_dc"] == {"runs": 1, "cpu_s": 3.0, "longest_s": 3.0, "where": "tt"}
 
 
 def test_table_adds_the_processes_of_one_run():
