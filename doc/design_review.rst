@@ -200,8 +200,8 @@ The first cut's netlists, benches, measurements and waveforms were reviewed by r
      - Once the bank is drawn, a fault patched into the schematic no longer reaches the extracted netlist, and one tie left out keeps every N+ area within 20 um of another.
      - major
      - One size table feeds the schematic and the layout, and the layout fault leaves out a tie row.
-     - the bank's layout (not drawn yet)
-     - open: the bank is not drawn yet
+     - the bank's layout; make rules; signoff/tiq_bank.toml faults
+     - closed for the layout: spice/tiq_bank.py types out the schematic and is read by the layout script, and the fault missing_substrate_tie patches the layout script, remakes the layout and fails `make rules` (LU.b 29.78 um against 20 um; sign-off run of commit a118581). The short-channel fault patches the same table and waits for the model
    * - P4
      - With a fast local loop, comp_cap_to_vss may no longer break the main loop's margin.
      - major
@@ -235,7 +235,7 @@ The schematic that closed corners and mismatch (sign-off run of commit 5746cd8 o
      - blocker
      - Budgets in time points of the whole converter; static quantities from operating points; clock periods only where a figure needs them; the step may grow where nothing switches.
      - README, CPU time, from each CI run (measure/cpu_watch.py)
-     - closed for the whole run: 110.7 CPU minutes, the longest run 8.55 minutes (power at tt), trim runs 1.8 to 2.9 minutes. Over their share a run: the sine by 3 to 7 %, supply by up to 12 %, jump by up to 47 %, and supply_step, loop, ripple and start-up by up to five times; the schematic benches together take 105.3 against 111.3 in the plan
+     - closed for the whole run: 123.1 CPU minutes with the extracted bank (sign-off run of commit a118581), against 145 until the model and the logic are built; the longest run 9.97 minutes (power at tt), trim runs 2.3 to 3.2 minutes. Over their share a run: the sine by up to 25 %, supply and jump by up to 20 and 55 %, trim at the cold corners by up to 7 %, and the rail benches by up to three times. The schematic run of commit 2b3fcf5 took 110.7
    * - C2
      - Transitions were read on the sample grid of short ramps, so DNL carried up to 0.15 LSB of a cold corner's code width and T8 half a sample step.
      - major
@@ -247,7 +247,7 @@ The schematic that closed corners and mismatch (sign-off run of commit 5746cd8 o
      - major
      - The trim bench checks the bracket (T8 below VMID with the code, above it with the next) and prints the trim step at level 8; the logic bench checks the bracket.
      - trim bench (bracket check, trim_step row); logic_bench (not built)
-     - closed in the trim bench: the bracket holds in all 13 runs, trim step 5.75 to 5.85 mV (limit 6 mV, 0.3 LSB). The logic bench waits for the model
+     - closed in the trim bench at the five corners and in seven of the eight samples, trim step 5.76 to 5.84 mV (limit 6 mV, 0.3 LSB). In tt sample 6 the search ends on code 16, where code 17's static T8 lies 0.09 mV below VMID; the converter's clocked decision lies at least 0.06 mV of VIN above the static T8, the run is voided, and trim_error_mismatch and dnl_mismatch stay open after three attempts (sign-off run of commit a118581, extracted bank; Design failures, Search one code below the static bracket). The logic bench waits for the model
    * - C4
      - The README called the latch a StrongARM; it is a double-tail latch.
      - minor
@@ -259,13 +259,13 @@ The schematic that closed corners and mismatch (sign-off run of commit 5746cd8 o
      - blocker
      - Settle counts from the rail's measured step response at ss_cold, tail included, for every step that the search makes (from code 0, from code 31, a restart); an own row on the residue at the end of every settle interval at every corner; the search starts from the pins' own state.
      - settle bench (rail_settle row); trim bench at every corner and sample (bracket check)
-     - closed: counts 223, 242, 173, 190 and 153 clocks (40.656 us on the tester), largest residue 0.49 to 1.09 mV at the five corners against 2.9 mV; codes 16 at tt, 15 to 16 in the tt samples, each the bracketing code, errors 0.009 to 0.154 LSB at the corners and 0.040 to 0.269 LSB in the samples
+     - closed: counts 501, 444, 371, 289 and 225 clocks (74.616 us on the tester), 1.1 times the longest time over the five corners to settle within 0.1 mV, which replaced twice the time to 2.9 mV at ss_cold once the extracted bank ended sf_cold one code low; largest residue 0.055 to 0.088 mV at the five corners against 2.9 mV; codes 16, 16, 15, 12 and 20 at the corners and 15 to 16 in the tt samples, errors 0.007 to 0.153 LSB at the corners and 0.039 to 0.265 LSB in seven samples (sign-off run of commit a118581, extracted bank)
    * - C6
      - Power at tt is 7.44 mW against 8 mW, the shunt's standing current taking about 2.4 mW, before the drawn bank adds switched capacitance.
      - minor
      - The extracted run's power is watched; the shunt's standing current is the first lever.
      - power bench on the extracted bank
-     - watched: 7.44 mW at tt on the schematic; the bank is not drawn yet
+     - watched: 7.49 mW at tt with the extracted bank and the latch's balanced loads (sign-off run of commit a118581), 7.44 mW on the schematic of commit 2b3fcf5. The shunt's standing current is unchanged
    * - F1
      - The settle counts belonged to the first cut's 1.6 MHz loop; the main loop crosses at 0.25 to 0.36 MHz (loop bench) and the shunt's reference filters add a tail of several microseconds, and the model's rail would follow the code at once.
      - blocker
@@ -277,19 +277,19 @@ The schematic that closed corners and mismatch (sign-off run of commit 5746cd8 o
      - blocker
      - No bench names a device inside the bank: the same-sample proof uses the OTA's devices and a bank node voltage at a fixed input, and the windows come from node voltages.
      - trim and bank_dc benches on the extracted bank
-     - closed on the schematic: no bench, measurement or fault names a device inside tiq_bank; the extracted run waits for the layout
+     - closed: no bench, measurement or fault names a device inside tiq_bank, and the trim and bank_dc benches ran on the extracted bank at every corner and sample. The trim bench reads v(xdut.xbank.q8), which the drawn cell labels (sign-off run of commit a118581)
    * - F3
      - The first CI table could not hold the trim, sine and clock-rate runs: the search's settle intervals at a 2 ns limit took 5,000 of its 7,500 points.
      - major
      - The table re-costed from measured time points; the sine keeps 256 samples at 8 minutes a run; the clock-rate row at three corners; the step grows where nothing switches, checked once against the 2 ns run.
      - README, CPU time and Step size
-     - closed for the trim and clock-rate runs (2.94 and 1.51 minutes at most); the sine runs take 8.22 and 8.55 minutes, 3 to 7 % over its 8
+     - closed for the clock-rate runs (1.64 minutes at most); the trim runs take up to 3.21 minutes with the extracted bank and the longer settle counts, 7 % over their 3, and the sine runs 9.23 and 9.97 minutes, up to 25 % over its 8 (sign-off run of commit a118581)
    * - F4
      - Dropping the T routes' wire estimates with the extracted bank would make the bank look fast.
      - major
      - spice/quatiq.spice drops only the estimates inside the drawn cell and keeps cw_t1 to cw_t15.
      - README, extracted against schematic table
-     - open: waits for the layout
+     - closed: spice/quatiq.spice drops only cw_vin (25 fF, now 31.0 fF of drawn wiring in the extraction) and keeps cw_t1 to cw_t15; README, Drawn bank, compares the extracted bank with its schematic at tt
    * - F5
      - A start held high restarts the search one clock after done, so a tester that holds it stores code 16 for every part.
      - major

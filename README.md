@@ -47,7 +47,7 @@ The mid-scale target VMID is 0.490 V. It is where level 8 has equal NMOS and PMO
 
 ## Results
 
-Every figure below comes from schematic simulations in ngspice, in the sign-off run `signoff run signoff/quatiq.toml` that `.ci/run` made on a clean clone of commit 2b3fcf5 on an 8-core machine with an empty HOME (SIGNOFF OPEN). Nothing is extracted yet, and the real-number model is not built. Every item that still fails is listed in signoff/pending with its figure.
+Every figure below comes from ngspice, in the sign-off run `signoff run signoff/quatiq.toml` that `.ci/run` made on a clean clone of commit a118581 on an 8-core machine with an empty HOME. In every bench that holds the quantizer bank, the bank is the drawn one, extracted with capacitance only; the regulator, the latch bank and the encoder are schematic, with their estimated wire loads. A figure of a bench that holds only the bank (bank_dc) is extracted; the others are called extracted bank below. That run ended SIGNOFF FAIL on one item besides the pending ones: signoff took the settle bench's residue (0.088 mV at most) for a figure printed without its unit's prefix, and the bench now lists it as printed in mV. The real-number model is not built. Every item that still fails is listed in signoff/pending with its figure.
 
 Corners: tt (27 C, 3.3 V, 1.2 V); ss_cold (-40 C, 2.7 V, 1.08 V); ff_hot (105 C, 3.6 V, 1.32 V); sf_cold and fs_cold (-40 C, 2.7 V, 1.08 V). Mismatch rows give the range over their eight fixed-seed samples.
 
@@ -57,19 +57,19 @@ The specification's rows:
 |---|---|---|---|---|---|---|---|
 | codes in a slow ramp | at least 16 | 16 | 16 | 16 | 16 | 16 | ramp |
 | code reversals, rising ramp | 0 | 0 | 0 | 0 | 0 | 0 | ramp |
-| 7-to-8 error after trim (LSB) | 0.5 | 0.031 | 0.154 | 0.090 | 0.009 | 0.010 | trim |
-| error after trim, 8 samples at tt (LSB) | 0.5 | 0.040 to 0.269 | | | | | trim |
-| drift over -40 to 105 C (LSB) | 1.5 | 0.750 | 0.592 | 0.904 | 0.735 | 0.750 | trim |
-| drift, stretch (LSB) | 0.75 | 0.750 | 0.592 | 0.904 | 0.735 | 0.750 | trim |
-| DNL after trim (LSB) | 0.5 | 0.024 | 0.176 | 0.044 | 0.176 | 0.035 | trim |
-| DNL after trim, 8 samples at tt (LSB) | 0.5 | 0.120 to 0.237 | | | | | trim |
-| 7-to-8 shift over supplies (LSB) | 0.25 | 0.006 | 0.003 | 0.014 | 0.004 | 0.007 | supply |
+| 7-to-8 error after trim (LSB) | 0.5 | 0.029 | 0.153 | 0.088 | 0.007 | 0.007 | trim |
+| error after trim, 8 samples at tt (LSB) | 0.5 | 0.039 to 0.265 in 7; sample 6 voided | | | | | trim |
+| drift over -40 to 105 C (LSB) | 1.5 | 0.750 | 0.593 | 0.905 | 0.735 | 0.753 | trim |
+| drift, stretch (LSB) | 0.75 | 0.750 | 0.593 | 0.905 | 0.735 | 0.753 | trim |
+| DNL after trim (LSB) | 0.5 | 0.017 | 0.171 | 0.049 | 0.175 | 0.037 | trim |
+| DNL after trim, 8 samples at tt (LSB) | 0.5 | 0.146 to 0.198 in 7; sample 6 voided | | | | | trim |
+| 7-to-8 shift over supplies (LSB) | 0.25 | 0.004 | 0.003 | 0.010 | 0.003 | 0.004 | supply |
 | phase margin, worst loop (deg) | at least 45 | 67.0 | 70.6 | 65.3 | 69.7 | 69.4 | loop |
 | start-up settling (us) | 10 | 2.70 | 2.85 | 2.44 | 2.43 | 2.68 | startup |
 | start-up peak of VQ (V) | 1.5 | 1.290 | 1.284 | 1.296 | 1.287 | 1.289 | startup |
-| power with a -1 dBFS sine (mW) | 8 | 7.44 | | | | | power |
+| power with a -1 dBFS sine (mW) | 8 | 7.49 | | | | | power |
 
-The model, logic and flow rows are not built. The stretch drift row gates nothing; it is missed at ff_hot (0.904 LSB) and, by 0.0003 LSB, at tt (0.7503), and met by 0.0002 LSB at fs_cold.
+Trim, drift and DNL come from the static transfer of the whole converter with the extracted bank. In tt sample 6 the search ends one code below the static bracket, so the trim bench voids that run and trim_error_mismatch and dnl_mismatch stay open; with the code found that sample reads 0.292 LSB of error and 0.128 LSB of DNL (Trim, below). The model, logic and flow rows are not built. The stretch drift row gates nothing; it is missed at ff_hot (0.905 LSB), at tt by 0.0003 LSB (0.7503) and at fs_cold by 0.003 LSB (0.753).
 
 The project's own rows, from the plan's budgets and its reviews:
 
@@ -78,49 +78,50 @@ The project's own rows, from the plan's budgets and its reviews:
 | main loop phase margin (deg) | at least 58 | 67.0 | 70.6 | 65.3 | 69.7 | 69.4 | loop |
 | local loop phase margin (deg) | at least 45 | 69.3 | 72.9 | 67.7 | 72.2 | 71.9 | loop |
 | VQ with IBIAS absent (V) | 0.3 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | startup |
-| VQ ripple, full-scale sines 0.1 to 250 MHz (mV) | 2 | 1.81 | 1.87 | 1.92 | 2.68 | 2.39 | ripple |
+| VQ ripple, full-scale sines 0.1 to 250 MHz (mV) | 2 | 1.76 | 1.76 | 1.87 | 2.63 | 2.41 | ripple |
 | rail impedance peak, 0.1 to 500 MHz (ohm) | 8 | 6.79 | 6.15 | 7.91 | 6.30 | 6.32 | ripple |
-| VQ through over-range input steps (mV) | 8 | 4.49 | 3.63 | 5.78 | 4.45 | 4.04 | overrange |
-| VQ through a 0.3 V VDDH step (mV) | 8 | 3.13 | 2.75 | 3.40 | 3.03 | 3.24 | supply_step |
-| VQ residue at the end of each settle interval of the search (mV) | 2.9 | 1.09 | 0.49 | 0.53 | 0.69 | 0.65 | settle |
-| trim step at level 8, static, 27 C (mV) | 6 | 5.79 | 5.77 | 5.84 | 5.84 | 5.75 | trim |
+| VQ through over-range input steps (mV) | 8 | 4.12 | 3.27 | 5.69 | 4.06 | 3.71 | overrange |
+| VQ through a 0.3 V VDDH step (mV) | 8 | 3.13 | 2.76 | 3.41 | 3.03 | 3.23 | supply_step |
+| VQ residue at the end of each settle interval of the search (mV) | 2.9 | 0.080 | 0.088 | 0.055 | 0.067 | 0.068 | settle |
+| trim step at level 8, static, 27 C (mV) | 6 | 5.78 | 5.76 | 5.84 | 5.83 | 5.76 | trim |
 | sine near Nyquist, codes seen | at least 16 | 13 | 12 | | | | power |
-| sine near Nyquist, ENOB (bit) | at least 3.5 | 3.76 | 3.74 | | | | power |
-| per-level delay spread (ps rms) | 12 | 24.8 | 31.3 | | | | delay |
-| wrong words after code jumps | 0 | 22 | 17 | 11 | 18 | 17 | jump |
-| logic settled after the sampling edge (ns) | 1.5 | | 1.17 | | | | jump |
-| T8 shift, 25 against 500 MHz clock (LSB) | 0.1 | 0.036 | 0.036 | 0.036 | | | clockrate |
-| latch decision, lowest and highest tap (ns) | 0.5 | 0.207 | 0.429 | 0.143 | 0.287 | 0.386 | latch |
-| latch nodes above VDD (V) | 0.3 | 0.176 | 0.162 | 0.173 | 0.162 | 0.166 | latch |
-| latch nodes below VSS (V) | 0.3 | 0.027 | 0.044 | 0.019 | 0.035 | 0.037 | latch |
-| bank DNL, ideal 1.10 V rail (LSB) | 0.2 | 0.028 | 0.163 | 0.051 | 0.166 | 0.053 | bank_dc |
-| bank DNL, eight mismatch samples (LSB) | 0.5 | | 0.222 to 0.434 | | 0.155 to 0.322 | | bank_dc |
+| sine near Nyquist, ENOB (bit) | at least 3.5 | 3.68 | 3.70 | | | | power |
+| per-level delay spread (ps rms) | 12 | 24.9 | 32.4 | | | | delay |
+| wrong words after code jumps | 0 | 18 | 17 | 11 | 18 | 17 | jump |
+| logic settled after the sampling edge (ns) | 1.5 | | 1.21 | | | | jump |
+| T8 shift, 25 against 500 MHz clock (LSB) | 0.1 | 0.036 | 0.036 | 0.039 | | | clockrate |
+| latch decision, lowest and highest tap (ns) | 0.5 | 0.221 | 0.411 | 0.164 | 0.288 | 0.353 | latch |
+| latch nodes above VDD (V) | 0.3 | 0.177 | 0.163 | 0.171 | 0.163 | 0.167 | latch |
+| latch nodes below VSS (V) | 0.3 | 0.028 | 0.044 | 0.019 | 0.035 | 0.037 | latch |
+| bank DNL, ideal 1.10 V rail (LSB) | 0.2 | 0.022 | 0.157 | 0.050 | 0.160 | 0.058 | bank_dc |
+| bank DNL, eight mismatch samples (LSB) | 0.5 | | 0.167 to 0.391 | | 0.160 to 0.329 | | bank_dc |
 | window of level 8 at 1.10 V (V) | at least 0.5 | 0.529 | | | | | bank_dc |
 | narrower window of level 8 on the trimmed rail (V) | at least 0.3 | | 0.256 | | 0.299 | | trim |
-| bank input capacitance, worst (fF) | 1000 | 1719 | 1914 | 1616 | 1811 | 1925 | bank_dc |
-| its variation over VMID +/- 160 mV (fF) | 150 | 591 | 1091 | 259 | 896 | 785 | bank_dc |
-| bank current at mid-scale (mA) | 0.8 | 0.646 | | | | | bank_dc |
+| bank input capacitance, worst (fF) | 1000 | 1596 | 1757 | 1465 | 1666 | 1774 | bank_dc |
+| its variation over VMID +/- 160 mV (fF) | 150 | 591 | 1027 | 257 | 854 | 748 | bank_dc |
+| bank current at mid-scale (mA) | 0.8 | 0.647 | | | | | bank_dc |
 
-The rail meets its impedance row at every corner and its ripple row at tt, ss_cold and ff_hot. At sf_cold and fs_cold the 250 MHz sine still moves VQ by 2.4 to 2.7 mV, where only the 100 pF of rail capacitance holds the rail. The quantizers' delays are equalised toward level 8, which met the ENOB row, but the rise-fall skew of the end levels leaves a spread of 25 to 31 ps rms, the near-Nyquist sine still reaches 13 of 16 codes, and words after a code jump are wrong. The input capacitance is over its 1 pF budget, as the trip sigma budget predicts, and level 8's feed-forward inverter is too narrow a window on the trimmed rail at ss_cold and, by 1 mV, at sf_cold. These rows have three recorded attempts each (signoff/pending, and doc/failures.rst, Rows open after three attempts).
+The rail meets its impedance row at every corner and its ripple row at tt, ss_cold and ff_hot. At sf_cold and fs_cold the 250 MHz sine still moves VQ by 2.4 to 2.6 mV, where only the 100 pF of rail capacitance holds the rail. The quantizers' delays are equalised toward level 8, which met the ENOB row, but the rise-fall skew of the end levels leaves a spread of 25 to 32 ps rms, the near-Nyquist sine still reaches 13 of 16 codes, and words after a code jump are wrong. The input capacitance is over its 1 pF budget, as the trip sigma budget predicts (1.47 to 1.77 pF on the extracted bank), and level 8's feed-forward inverter is too narrow a window on the trimmed rail at ss_cold and, by 1 mV, at sf_cold. These rows have three recorded attempts each (signoff/pending, and doc/failures.rst, Rows open after three attempts).
 
 The windows are now read from node voltages: the span of VIN over which level 8's quantizer output leaves both rails, and the span of that output over which the feed-forward inverter's output leaves both rails, each edge extrapolated by a square-law fit from the points where the stage's gain is at most one. The run of commit 184403c read them from the devices' thresholds. While the bench was rewritten it printed both on the same runs (signoff sim at tt and ss_cold, schematic), and the node figures lay 20 to 70 mV above the device figures: at ss_cold 0.371 against 0.348 V for the quantizer and 0.256 against 0.189 V for the inverter. The inverter's window at ss_cold is still short of 0.3 V either way.
 
 ### Trim
 
-The search runs co-simulated at 27 C: rtl/trim_search.sv in Icarus (d_cosim) against the whole converter in ngspice, with VIN held at VMID. The tester's 25 MHz clock, reset and start are digital events; the converter is clocked only in one burst for each sample of D3 and stopped while VQ settles, and the time step may grow to 100 ns between the bursts. With the code found held and the clock stopped, dc sweeps of the whole converter at -40, 27 and 105 C give every transition where level k's feed-forward output crosses the latches' tap, interpolated on the continuous curves, at 0.25 mV a point about T8 and 1 mV elsewhere: the error at 27 C, the drift at -40 and 105 C, the span at all three, DNL at the corner's own temperature, and the windows. A last sweep with the next code checks the bracket: T8 lies below VMID with the code found, and above it with the next code, in every run.
+The search runs co-simulated at 27 C: rtl/trim_search.sv in Icarus (d_cosim) against the whole converter in ngspice, with VIN held at VMID. The tester's 25 MHz clock, reset and start are digital events; the converter is clocked only in one burst for each sample of D3 and stopped while VQ settles, and the time step may grow to 100 ns between the bursts. With the code found held and the clock stopped, dc sweeps of the whole converter at -40, 27 and 105 C give every transition where level k's feed-forward output crosses the latches' tap, interpolated on the continuous curves, at 0.25 mV a point about T8 and 1 mV elsewhere: the error at 27 C, the drift at -40 and 105 C, the span at all three, DNL at the corner's own temperature, and the windows. A last sweep with the next code checks the bracket: T8 lies below VMID with the code found, and above it with the next code. A run in which it does not hold is voided. It holds at the five corners and in seven of the eight samples; in tt sample 6 the search ends on code 16, where code 17's T8 lies 0.09 mV below VMID (doc/failures.rst, Search one code below the static bracket).
 
 | corner | code | T8 (V) | T8, next code (V) | span at -40 / 27 / 105 C (LSB) | gain dV(T8 output)/dVIN | trimmed VQ (V) |
 |---|---|---|---|---|---|---|
-| tt | 16 | 0.48939 | 0.49518 | 11.46 / 14.00 / 17.39 | 1106 | 1.0997 |
-| ss_cold | 16 | 0.48692 | 0.49269 | 9.27 / 11.74 / 15.07 | 1500 | 1.0998 |
-| ff_hot | 15 | 0.48819 | 0.49403 | 13.37 / 15.95 / 19.37 | 623 | 1.0882 |
-| sf_cold | 12 | 0.48983 | 0.49567 | 10.45 / 13.00 / 16.40 | 1309 | 1.0540 |
-| fs_cold | 20 | 0.48981 | 0.49556 | 12.47 / 14.98 / 18.35 | 1260 | 1.1458 |
-| tt, 8 samples | 15 to 16 | 0.48462 to 0.48921 | 0.49038 to 0.49503 | 13.71 to 13.95 at 27 C | 1087 to 1128 | 1.0869 to 1.0986 |
+| tt | 16 | 0.48943 | 0.49521 | 11.45 / 13.99 / 17.38 | 1105 | 1.0997 |
+| ss_cold | 16 | 0.48695 | 0.49271 | 9.26 / 11.72 / 15.06 | 1499 | 1.0998 |
+| ff_hot | 15 | 0.48824 | 0.49409 | 13.36 / 15.94 / 19.37 | 624 | 1.0882 |
+| sf_cold | 12 | 0.48986 | 0.49569 | 10.45 / 12.99 / 16.39 | 1308 | 1.0540 |
+| fs_cold | 20 | 0.48985 | 0.49561 | 12.47 / 14.96 / 18.34 | 1259 | 1.1458 |
+| tt, 7 samples | 15 to 16 | 0.48470 to 0.48922 | 0.49053 to 0.49500 | 13.59 to 14.04 at 27 C | 1069 to 1115 | 1.0869 to 1.1010 |
+| tt, sample 6 (voided) | 16 | 0.48415 | 0.48991 | 13.66 at 27 C | 1107 | 1.0893 |
 
-The search takes 1016 trim clocks, 40.656 us on the tester. Its settle counts (223, 242, 173, 190 and 153 clocks for bits 4 to 0) are twice the time after which VQ stays within a quarter trim step of its final value at ss_cold for every step that each bit's trial makes, the first step from code 0 and a restart from code 31 among them; the settle bench prints the largest residue at the end of any settle interval, 0.49 to 1.09 mV at the five corners against 2.9 mV.
+The search takes 1865 trim clocks, 74.616 us on the tester. Its settle counts (501, 444, 371, 289 and 225 clocks for bits 4 to 0) are 1.1 times the longest time, over the five corners, after which VQ stays within 0.1 mV of its final value for every step that each bit's trial makes, the first step from code 0 and a restart from code 31 among them (settle bench, extracted bank, sign-off run of commit 437f44f: 455, 403, 337, 262 and 204 clocks). A decision then sees T8 within 0.05 mV of its settled value. The settle bench prints the largest residue at the end of any settle interval, 0.055 to 0.088 mV at the five corners against 2.9 mV. The counts of commit 2b3fcf5 were sized to a quarter of a trim step (2.9 mV), and with the extracted bank that residue moved T8 enough to end sf_cold one code below its bracket.
 
-A latch's offset reaches T8 divided by the gain from VIN to level 8's feed-forward output at its trip, 620 to 1500 in the table above, so a 10 mV latch offset moves T8 by less than 0.02 mV. The static T8 was compared once with a slow transient ramp at 500 MS/s and 0.25 mV a sample about level 8, with the code found held (`make trim-check` on commit 2b3fcf5, schematic). The ramp's T8 is the midpoint of the last sample below level 8 and the first at or above it, so it reads up to half a sample step (0.006 LSB) either way:
+A latch's offset reaches T8 divided by the gain from VIN to level 8's feed-forward output at its trip, 620 to 1500 in the table above, so a 10 mV latch offset moves T8 by less than 0.02 mV. The latch slice decided 39 mV (tt) and 55 mV (fs_cold) off balance before its two regenerative outputs were given equal loads, and 0.4 mV after (one slice with ideal inputs, ngspice, schematic). Its input pair's kickback still pulls level 8's feed-forward output down by about 100 mV while it decides, where the tap, on 5.4 pF, moves by about 1 mV, so the search's clocked decision lies at least 0.06 mV of VIN above the static T8 in tt sample 6. The static T8 was compared once with a slow transient ramp at 500 MS/s and 0.25 mV a sample about level 8, with the code found held (`make trim-check` on commit 2b3fcf5, schematic). The ramp's T8 is the midpoint of the last sample below level 8 and the first at or above it, so it reads up to half a sample step (0.006 LSB) either way:
 
 | run | code | static T8 (V) | ramp T8 (V) | ramp less static (LSB) | gain | ramp CPU (s) |
 |---|---|---|---|---|---|---|
@@ -172,45 +173,83 @@ The fifteen levels stand in one row in level order, each a quantizer followed by
 
 | figure | value |
 |---|---|
-| cell size | 61.2 by 33.9 um (2076 um²) |
+| cell size | 61.2 by 33.9 um (2073 um², signoff's area figure) |
 | DRC, the kit's deck | no violation |
 | LVS | 60 devices and 18 ports match |
 | wiring capacitance | 80.9 fF, 31.0 fF of it on VIN |
-| CPU time, drawing and the whole run | 23 s |
+| CPU time | 10 s in its five ngspice runs, about 33 s for the whole configuration (`signoff run`, bash `times`) |
+| planted fault missing_substrate_tie | caught by `make rules` |
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|
-| bank DNL, extracted (LSB, limit 0.2) | 0.021 | 0.156 | 0.062 | 0.159 | 0.046 |
-| input capacitance, worst, extracted (fF) | 1596 | 1756 | 1467 | 1662 | 1776 |
-| input capacitance, worst, schematic (fF) | 1718 | 1915 | 1619 | 1813 | 1925 |
+| bank DNL, extracted (LSB, limit 0.2) | 0.022 | 0.157 | 0.050 | 0.160 | 0.058 |
+| input capacitance, worst, extracted (fF) | 1596 | 1757 | 1465 | 1666 | 1774 |
+| input capacitance, worst, schematic (fF) | 1717 | 1916 | 1618 | 1818 | 1924 |
 
-Capacitance does not move a DC transfer, so the schematic of the same table gives the same DNL (`signoff sim signoff/tiq_bank.toml bank_dc --schematic`). The extracted input capacitance is lower than the schematic's, mostly because the schematic's devices carry the models' pre-layout allowance for gate overlap (pre_layout=1), which the extracted devices drop in favour of the drawn wiring.
+The extracted figures are from the sign-off run of commit a118581 and the schematic ones from `signoff sim` of the same table (commit 1b4e059). Capacitance does not move a DC transfer, so the schematic of the same table gives the same DNL. The extracted input capacitance is lower than the schematic's, mostly because the schematic's devices carry the models' pre-layout allowance for gate overlap (pre_layout=1 lengthens the overlap and charge lengths), which the extracted devices drop in favour of the drawn wiring.
+
+The project's own measurements of two of the kit's rules, run by CI (`make rules`) on the drawn bank: every N+ area outside a well lies within 15.28 um of a contacted substrate tie (LU.b, at most 20 um), and the closest space beside a wide line is 3.71 um on Metal1 against 0.22 um (margin 3.49 um). With the tie row left out, as the planted fault missing_substrate_tie draws it, the farthest N+ point lies 29.78 um from the end ties and the LU.b script fails.
+
+In the whole converter (spice/quatiq.spice) VIN's 25 fF estimate for its run along the quantizers' gates is gone, since the extraction holds that run (31.0 fF). The estimates of the routes from the bank to the latch bank (cw_t1 to cw_t15, 6 fF each) and of the VQ grid stay, because those wires lie outside the drawn cell. At tt, with the same latch bank, encoder and regulator:
+
+| figure at tt | schematic bank | extracted bank | bench |
+|---|---|---|---|
+| bank input capacitance, worst over the input range (fF) | 1717 | 1596 | bank_dc |
+| its variation over VMID +/- 160 mV (fF) | 589 | 591 | bank_dc |
+| bank DNL, ideal 1.10 V rail (LSB) | 0.022 | 0.022 | bank_dc |
+| DNL after trim (LSB) | 0.017 | 0.017 | trim |
+| mean per-level delay (ps) | 536.0 | 529.6 | delay |
+| per-level delay spread (ps rms) | 24.70 | 24.89 | delay |
+| sine near Nyquist, ENOB (bit) | 3.695 | 3.679 | power |
+| sine near Nyquist, codes seen | 13 | 13 | power |
+| power with the sine (mW) | 7.496 | 7.494 | power |
+
+| level | delay rise / fall, schematic bank (ps) | delay rise / fall, extracted bank (ps) |
+|---|---|---|
+| 1 | 477.6 / 498.1 | 474.8 / 491.9 |
+| 2 | 498.5 / 520.5 | 494.3 / 512.7 |
+| 3 | 514.1 / 535.5 | 508.7 / 526.5 |
+| 4 | 520.9 / 539.4 | 514.3 / 529.4 |
+| 5 | 535.3 / 560.2 | 527.2 / 548.5 |
+| 6 | 533.9 / 546.9 | 525.6 / 535.1 |
+| 7 | 564.5 / 536.1 | 557.6 / 526.9 |
+| 8 | 570.9 / 576.9 | 558.5 / 562.0 |
+| 9 | 565.2 / 524.6 | 558.0 / 515.6 |
+| 10 | 558.1 / 520.3 | 549.7 / 510.5 |
+| 11 | 542.8 / 515.4 | 534.1 / 505.8 |
+| 12 | 545.3 / 509.2 | 537.1 / 500.7 |
+| 13 | 548.6 / 516.4 | 550.2 / 515.8 |
+| 14 | 556.7 / 519.4 | 557.6 / 518.8 |
+| 15 | 584.7 / 544.7 | 590.9 / 548.3 |
+
+The extracted column is the sign-off run of commit a118581. The schematic column is `signoff sim --schematic` at tt on a copy of the same commit with VIN's 25 fF estimate put back, so that the two differ only in the bank. Levels 1 to 12 are 3 to 14 ps faster extracted, because their devices lose the pre-layout overlap allowance, and levels 13 to 15, whose PMOS are split into three to six fingers, are up to 6 ps slower with their drawn wiring. The spread, the sine and the power barely move: the wiring that the drawn cell adds is about what the models' allowance took away. Power at tt stays at 7.49 mW against 8 mW, so the rail shunt's standing current was left as it is.
 
 ### CPU time
 
-The sign-off run of commit 2b3fcf5 on a clean clone (`.ci/run`, 8 cores, empty HOME) took 18 minutes from start to end and 110.7 CPU minutes in its ngspice processes, within the 120 CPU minutes that the schematic benches and the regulator fault may take, with no run over 12 minutes. The shell's `times` at the end of `.ci/run` read 110.8 user and 0.5 system minutes for everything that it started, tests and packages among them. Each run's figure is the user and system time of its ngspice processes, read from the process table every half second while the run went on (`python3 -m measure.cpu_watch`, outside CI); the trim bench's own print of its processes' CPU time agrees with it to within a second. The budgets are the plan's, from the architecture's CI table.
+The sign-off run of commit a118581 on a clean clone (`.ci/run`, 8 cores, empty HOME) took 20 minutes from start to end and 123.1 CPU minutes in its ngspice processes, of which 122.9 in the converter's configuration and 0.2 in the drawn bank's own. No run took over 12 minutes. The shell's `times` at the end of `.ci/run` read 124.5 user and 0.6 system minutes for everything that it started, the bank's drawing, DRC, LVS, extraction and rule measurements, the tests and the packages among them. Each run's figure is the user and system time of its ngspice processes, read from the process table every half second while the run went on (`python3 -m measure.cpu_watch`, outside CI). The budgets are the plan's, from the architecture's CI table; the whole run may take 145 CPU minutes until the model and the logic are built, and 165 with them.
 
 | bench | runs | CPU min in all | longest run (min) | budget a run (min) | budget in all (min) |
 |---|---|---|---|---|---|
-| trim | 13 | 29.2 | 2.94 (ss_cold) | 3 | 39 |
-| power (sine, 256 samples) | 2 | 16.8 | 8.55 (tt) | 8 | 16 |
-| supply | 5 | 10.4 | 2.23 (fs_cold) | 2 | 10 |
-| ramp | 5 | 9.6 | 2.23 (sf_cold) | 3 | 15 |
-| supply_step | 5 | 7.4 | 2.58 (tt) | 0.5 | 2.5 |
-| jump | 5 | 6.9 | 1.47 (tt) | 1 | 5 |
-| loop | 5 | 5.9 | 1.98 (sf_cold) | 0.75 | |
-| ripple | 5 | 5.7 | 1.26 (fs_cold) | 0.75 | |
-| startup | 5 | 4.5 | 0.94 (ss_cold) | 0.75 | 11.3 for the three |
-| clockrate (tt, ss_cold, ff_hot) | 3 | 4.4 | 1.51 (ff_hot) | 1.5 | 4.5 |
-| overrange | 5 | 1.7 | 0.73 (tt) | 0.5 | 2.5 |
-| latch | 5 | 1.2 | 0.29 (ss_cold) | 0.5 | 2.5 |
-| settle | 5 | 0.6 | 0.13 (ss_cold) | | |
-| bank_dc (5 corners, 16 mismatch samples) | 21 | 0.5 | 0.03 | | |
-| delay | 2 | 0.3 | 0.15 (ss_cold) | | 3 for the three |
-| fault rail_decoupling_small (loop at five corners) | 5 | 5.4 | 1.77 (sf_cold) | | part of 16.5 for the faults |
-| whole run | 96 | 110.7 | 8.55 | | 120 |
+| trim | 13 | 35.2 | 3.21 (sf_cold) | 3 | 39 |
+| power (sine, 256 samples) | 2 | 19.2 | 9.97 (tt) | 8 | 16 |
+| ramp | 5 | 11.2 | 2.76 (sf_cold) | 3 | 15 |
+| supply | 5 | 11.2 | 2.41 (fs_cold) | 2 | 10 |
+| jump | 5 | 7.4 | 1.55 (fs_cold) | 1 | 5 |
+| supply_step | 5 | 7.0 | 1.52 (ss_cold) | 0.5 | 2.5 |
+| ripple | 5 | 6.5 | 1.41 (sf_cold) | 0.75 | |
+| loop | 5 | 6.0 | 1.56 (ss_cold) | 0.75 | |
+| startup | 5 | 5.0 | 1.03 (ss_cold) | 0.75 | 11.3 for the three |
+| clockrate (tt, ss_cold, ff_hot) | 3 | 4.8 | 1.64 (tt) | 1.5 | 4.5 |
+| latch | 5 | 1.4 | 0.29 (fs_cold) | 0.5 | 2.5 |
+| overrange | 5 | 1.2 | 0.27 (fs_cold) | 0.5 | 2.5 |
+| settle | 5 | 0.7 | 0.15 (ss_cold) | | |
+| bank_dc (5 corners, 16 mismatch samples) | 21 | 0.7 | 0.04 | | |
+| delay | 2 | 0.3 | 0.18 (ss_cold) | | 3 for the three |
+| fault rail_decoupling_small (loop at five corners) | 5 | 5.1 | 1.16 (ss_cold) | | part of 16.5 for the faults |
+| tiq_bank: bank_dc (the bank's own configuration) | 5 | 0.2 | 0.04 (ff_hot) | | 5 |
+| whole run | 101 | 123.1 | 9.97 | | 145 |
 
-The trim runs cost 1.8 to 2.9 CPU minutes each: the search 96 s at tt (its 35 samples in 40 converter clocks, and the settle intervals between them at a 100 ns step limit), and the dc sweeps at -40, 27 and 105 C 21, 31 and 17 s. The whole run is within its 120 minutes, but some benches are over their share: the sine by 3 to 7 % a run, the supply bench by up to 12 %, the clock-rate bench by 1 % at ff_hot, the jump bench by up to 47 %, and the rail benches that keep the 500 MHz clock or the loop's three input points (supply_step, loop, ripple, start-up) by up to five times their 0.5 to 0.75 minutes. The trim and ramp benches together leave 15 minutes of their shares unspent, so the schematic benches take 105.3 CPU minutes against 111.3 in the plan's table for them. The supply-step bench spends 52 periods of the 500 MHz clock through the two VDDH steps, about 1.2 minutes at the cold corners, because it shows the output word as well as VQ; its tt run took twice as long as the others (2.58 minutes), as did the over-range run at tt (0.73 against 0.2 to 0.25), with the same deck and step. The 45 CPU minutes of the 165 that remain hold the drawn bank's extraction, the model, the logic and their faults.
+Against the sign-off run of commit 2b3fcf5 (schematic bank, 110.7 CPU minutes), the run with the extracted bank took 12.4 CPU minutes more. The extraction's capacitors add to every whole-converter run: the sine runs rose from 8.22 and 8.55 to 9.23 and 9.97 minutes, the ramp and supply benches by 1.6 and 0.8 minutes in all, and the rail benches by 0.5 in all. The trim runs rose by 6 minutes in all, about 2 of them for the longer settle counts; each costs 2.3 to 3.2 CPU minutes, the search 107 s at tt (its 35 samples in 40 converter clocks, and settle intervals of 74 us at a 100 ns step limit) and the dc sweeps at -40, 27 and 105 C 19, 31 and 17 s. The start-up runs' finer step on the 100 us ramp adds about 6 s each. The measured run-to-run spread on unchanged benches is about 3 %. Over their share a run are the sine by up to 25 %, supply and jump by up to 20 and 55 %, the trim runs at the cold corners by up to 7 %, and the rail benches that keep the 500 MHz clock or the loop's three input points by up to three times. The whole run is within its 145 minutes and leaves 42 of the 165 for the model, the logic and their faults.
 
 ## Using it
 
