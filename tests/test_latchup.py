@@ -2,27 +2,12 @@ import os
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
+from drawn_cases import draw
 
 from layout import latchup
-from layout.kit_layers import layer_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def draw(path, shapes, cell="bank"):
-    """Writes shapes, {kit layer name: [(x1, y1, x2, y2) in um]}, into one cell of a GDS."""
-    layers = layer_table()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(cell)
-    for name, boxes in shapes.items():
-        index = layout.layer(*layers[name])
-        for box in boxes:
-            top.shapes(index).insert(db.DBox(*box))
-    layout.write(str(path))
-    return str(path)
 
 
 def nplus_and_tie(tie_x, tie_y=0.0):

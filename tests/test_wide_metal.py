@@ -3,25 +3,12 @@ import os
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
+from drawn_cases import draw
 
 from layout import wide_metal
-from layout.kit_layers import layer_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def draw(path, shapes, cell="bank"):
-    """Writes shapes, [(kit layer name, (x1, y1, x2, y2) in um)] in drawing order, into one cell of a GDS."""
-    layers = layer_table()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(cell)
-    for name, box in shapes:
-        top.shapes(layout.layer(*layers[name])).insert(db.DBox(*box))
-    layout.write(str(path))
-    return str(path)
 
 
 def line_with_neighbour(width, space, run, layer="Metal1.drawing", length=None):
