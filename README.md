@@ -249,7 +249,7 @@ The sign-off run of commit a118581 on a clean clone (`.ci/run`, 8 cores, empty H
 | tiq_bank: bank_dc (the bank's own configuration) | 5 | 0.2 | 0.04 (ff_hot) | | 5 |
 | whole run | 101 | 123.1 | 9.97 | | 145 |
 
-Against the sign-off run of commit 2b3fcf5 (schematic bank, 110.7 CPU minutes), the run with the extracted bank took 12.4 CPU minutes more. The extraction's capacitors add to every whole-converter run: the sine runs rose from 8.22 and 8.55 to 9.23 and 9.97 minutes, the ramp and supply benches by 1.6 and 0.8 minutes in all, and the rail benches by 0.5 in all. The trim runs rose by 6 minutes in all, about 2 of them for the longer settle counts; each costs 2.3 to 3.2 CPU minutes, the search 107 s at tt (its 35 samples in 40 converter clocks, and settle intervals of 74 us at a 100 ns step limit) and the dc sweeps at -40, 27 and 105 C 19, 31 and 17 s. The start-up runs' finer step on the 100 us ramp adds about 6 s each. The same benches on the next commit with changes to documents only (sign-off run of commit 08c73cb, same figures) took 129.7 CPU minutes, the sine at tt 11.64 minutes, so a run's CPU time varies by up to 17 % and the whole run's by 5 % from one CI run to the next on this machine. Over their share a run are the sine by up to 25 %, supply and jump by up to 20 and 55 %, the trim runs at the cold corners by up to 7 %, and the rail benches that keep the 500 MHz clock or the loop's three input points by up to three times. The whole run is within its 145 minutes and leaves 42 of the 165 for the model, the logic and their faults.
+Against the sign-off run of commit 2b3fcf5 (schematic bank, 110.7 CPU minutes), the run with the extracted bank took 12.4 CPU minutes more. The extraction's capacitors add to every whole-converter run: the sine runs rose from 8.22 and 8.55 to 9.23 and 9.97 minutes, the ramp and supply benches by 1.6 and 0.8 minutes in all, and the rail benches by 0.5 in all. The trim runs rose by 6 minutes in all, about 2 of them for the longer settle counts; each costs 2.3 to 3.2 CPU minutes, the search 107 s at tt (its 35 samples in 40 converter clocks, and settle intervals of 74 us at a 100 ns step limit) and the dc sweeps at -40, 27 and 105 C 19, 31 and 17 s. The start-up runs' finer step on the 100 us ramp adds about 6 s each. A later commit whose changes leave every simulation as it was (sign-off run of commit 08c73cb, identical figures) took 129.7 CPU minutes, the sine at tt 11.64 minutes, so a run's CPU time varies by up to 17 % and the whole run's by 5 % from one CI run to the next on this machine. Over their share a run are the sine by up to 25 %, supply and jump by up to 20 and 55 %, the trim runs at the cold corners by up to 7 %, and the rail benches that keep the 500 MHz clock or the loop's three input points by up to three times. The whole run is within its 145 minutes and leaves 42 of the 165 for the model, the logic and their faults.
 
 ## Using it
 
