@@ -3,10 +3,8 @@
 // Settle counts are in cycles of the tester's 25 MHz trim clock: 1.1 times
 // the longest time, over the five corners, after which VQ stays within 0.1 mV
 // of its final value after that bit's trial steps (8, 4, 2 and 1 codes either
-// way), rounded up. A decision then sees T8 within 0.05 mV of its settled
-// value; at a quarter of a trim step (2.9 mV) the tail moved T8 by up to
-// 0.3 mV and a part whose next code lay that close below the target ended one
-// code low. The settle bench prints these times. SETTLE4 covers the first step
+// way), rounded up, so that a decision sees T8 within 0.05 mV of its settled
+// value. The settle bench prints these times. SETTLE4 covers the first step
 // to the nominal code from code 0 and the return to it when a finished search
 // is started again (up to 16 codes). The reference filters of the rail's shunt
 // leave a tail of several microseconds after each step, hence hundreds of cycles.

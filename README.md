@@ -69,7 +69,7 @@ The specification's rows:
 | start-up peak of VQ (V) | 1.5 | 1.290 | 1.284 | 1.296 | 1.287 | 1.289 | startup |
 | power with a -1 dBFS sine (mW) | 8 | 7.49 | | | | | power |
 
-Trim, drift and DNL come from the static transfer of the whole converter with the extracted bank. In tt sample 6 the search ends one code below the static bracket, so the trim bench voids that run and trim_error_mismatch and dnl_mismatch stay open; with the code found that sample reads 0.292 LSB of error and 0.128 LSB of DNL (Trim, below). The model, logic and flow rows are not built. The stretch drift row gates nothing; it is missed at ff_hot (0.905 LSB), at tt by 0.0003 LSB (0.7503) and at fs_cold by 0.003 LSB (0.753).
+Trim, drift and DNL come from the static transfer of the whole converter with the extracted bank. In tt sample 6 the search ends one code below the static bracket, so the trim bench voids that run and trim_error_mismatch and dnl_mismatch stay open; with the code found that sample reads 0.292 LSB of error and 0.128 LSB of DNL (Trim, below). The project's rows trim_error_mismatch_met and dnl_mismatch_met hold samples 1 to 5 to the same limits, on the same runs. The model, logic and flow rows are not built. The stretch drift row gates nothing; it is missed at ff_hot (0.905 LSB), at tt by 0.0003 LSB (0.7503) and at fs_cold by 0.003 LSB (0.753).
 
 The project's own rows, from the plan's budgets and its reviews:
 
@@ -165,11 +165,11 @@ Each bench sets its time step from what it must resolve, and the clock edges set
 
 The quantizer bank is drawn by layout/tiq_bank.py (`make layout`) with the kit's PCells, one at a time, from the size table in spice/tiq_bank.py, so the layout follows every refit of the table. The script stops before drawing when a finger width or length is off the kit's 5 nm grid, when a finger under 0.3 um is no multiple of 10 nm (the PCell would leave it without contacts), or when a device is too wide for the tie rows to reach across it.
 
-The fifteen levels stand in one row in level order, each a quantizer followed by its feed-forward inverter, and every device is drawn in the same orientation. The NMOS devices hang below a 1.79 um band and the PMOS devices stand above it, so drains and gates meet in the band and the sources run out to the rails. VIN runs straight along the band on Metal2 over the quantizers' gate contacts. A dummy pair with the sizes of level 1 stands at the left end and one with those of level 15 at the right. Each dummy has every terminal on its own rail (VSS for the NMOS, VQ for the PMOS), so LVS drops it. A p+ tie row under VSS is what holds LU.b for the middle levels (every NMOS active lies within 15.3 um of it, and without the row the kit's deck reports 11 of them), with a p+ tie at each end, and an n+ tie row under VQ holds LU.a. VQ and VSS are each 2 um of Metal1 over 2 um of Metal2, good for 6 mA at the process specification's current densities. The outputs q1 to q15 are labelled, so extraction keeps their names (v(xdut.xbank.q8) in a bench).
+The fifteen levels stand in one row in level order, each a quantizer followed by its feed-forward inverter, and every device is drawn in the same orientation. The NMOS devices hang below a 1.79 um band and the PMOS devices stand above it, so drains and gates meet in the band and the sources run out to the rails. VIN runs straight along the band on Metal2 over the quantizers' gate contacts. A dummy pair with the sizes of level 1 stands at the left end and one with those of level 15 at the right. Each dummy has every terminal on its own rail (VSS for the NMOS, VQ for the PMOS), so LVS drops it. A p+ tie row under VSS is what holds LU.b for the middle levels (every NMOS active lies within 15.3 um of it, and a copy of the script without the row, put through the kit's deck once while the bank was drawn, failed LU.b for 11 of them), with a p+ tie at each end, and an n+ tie row under VQ holds LU.a. VQ and VSS are each 2 um of Metal1 over 2 um of Metal2, good for 6 mA at the process specification's current densities. The outputs q1 to q15 are labelled, so extraction keeps their names (v(xdut.xbank.q8) in a bench).
 
 ![The drawn quantizer bank](doc/tiq_bank_layout.png)
 
-`signoff run signoff/tiq_bank.toml` judges the drawn bank alone with its DNL on an ideal 1.10 V rail, on the netlist that Magic extracts with capacitance:
+`signoff run signoff/tiq_bank.toml` judges the drawn bank alone with its DNL on an ideal 1.10 V rail, on the netlist that Magic extracts with capacitance (sign-off run of commit a118581):
 
 | figure | value |
 |---|---|
@@ -188,7 +188,7 @@ The fifteen levels stand in one row in level order, each a quantizer followed by
 
 The extracted figures are from the sign-off run of commit a118581 and the schematic ones from `signoff sim` of the same table (commit 1b4e059). Capacitance does not move a DC transfer, so the schematic of the same table gives the same DNL. The extracted input capacitance is lower than the schematic's, mostly because the schematic's devices carry the models' pre-layout allowance for gate overlap (pre_layout=1 lengthens the overlap and charge lengths), which the extracted devices drop in favour of the drawn wiring.
 
-The project's own measurements of two of the kit's rules, run by CI (`make rules`) on the drawn bank: every N+ area outside a well lies within 15.28 um of a contacted substrate tie (LU.b, at most 20 um), and the closest space beside a wide line is 3.71 um on Metal1 against 0.22 um (margin 3.49 um). With the tie row left out, as the planted fault missing_substrate_tie draws it, the farthest N+ point lies 29.78 um from the end ties and the LU.b script fails.
+The project's own measurements of two of the kit's rules, run by CI (`make rules` in `.ci/run` of commit a118581) on the drawn layout: every N+ area outside a well lies within 15.28 um of a contacted substrate tie (LU.b, at most 20 um), and the closest space beside a wide line is 3.71 um on Metal1 against 0.22 um (margin 3.49 um). With the tie row left out, as the planted fault missing_substrate_tie draws it, the farthest N+ point lies 29.78 um from the end ties and the LU.b script fails.
 
 In the whole converter (spice/quatiq.spice) VIN's 25 fF estimate for its run along the quantizers' gates is gone, since the extraction holds that run (31.0 fF). The estimates of the routes from the bank to the latch bank (cw_t1 to cw_t15, 6 fF each) and of the VQ grid stay, because those wires lie outside the drawn cell. At tt, with the same latch bank, encoder and regulator:
 
