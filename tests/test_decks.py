@@ -6,7 +6,7 @@ import re
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RETYPED = ["benches/ripple.sp", "benches/startup.sp", "benches/settle.sp"]
+RETYPED = ["benches/ripple.sp", "benches/startup.sp", "benches/settle.sp", "benches/rail_block.sp"]
 BOARD = ["benches/harness.sp", "benches/code16.sp"]
 WHOLE_CONVERTER = [
     "benches/ramp.sp", "benches/supply.sp", "benches/power.sp", "benches/clockrate.sp",
