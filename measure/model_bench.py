@@ -15,8 +15,7 @@ from measure import model_decks, trim_decks
 from measure.codes import LEVELS, MeasureError, inl, transitions
 from measure.enob import enob
 from measure.levels import LSB, VMID
-from measure.trim_bench import (FAILURES, analysis_temperatures, corner_settings, crossing, read_record,
-                                record_column, static_transitions)
+from measure.trim_bench import FAILURES, analysis_temperatures, corner_settings, crossing, read_record, record_column
 
 PARALLEL = 2
 NOMINAL_CODE = 16
@@ -185,7 +184,11 @@ def rail_step_fit(folder):
 # bank
 
 def bank_levels(path):
-    """Levels of the bank on an ideal rail, where each output crosses VQ/2, and the gain there."""
+    """Levels of the bank on an ideal rail, where each output crosses VQ/2, and the gain there.
+
+    Levels out of order are kept as they are: the model takes such a bank
+    as it is, and its sine shows the damage.
+    """
     header, rows = read_record(path)
     vin = record_column(header, rows, "v(vin)")
     tap = 0.5 * record_column(header, rows, "v(vq)")
@@ -197,10 +200,7 @@ def bank_levels(path):
         except MeasureError as error:
             raise MeasureError(f"{os.path.basename(path)}, T{level}: {error}") from None
         gains.append(float(np.interp(levels[-1], vin, np.gradient(output, vin))))
-    levels = np.array(levels)
-    if np.any(np.diff(levels) <= 0):
-        raise MeasureError(f"{os.path.basename(path)}: levels are not in order")
-    return levels, np.array(gains)
+    return np.array(levels), np.array(gains)
 
 
 def bank_figures(folder, corner_temp):
@@ -296,6 +296,17 @@ def noise_figures(log_text, gains):
     if np.any(~np.isfinite(output)) or np.any(output <= 0):
         raise MeasureError("a level's output noise is not a positive number")
     return output / np.abs(gains)
+
+
+def converter_levels(columns):
+    """T1 to T15 of the whole converter, where each feed-forward output crosses the latches' tap, in any order."""
+    levels = []
+    for level, node in enumerate(trim_decks.LEVEL_NODES, 1):
+        try:
+            levels.append(crossing(columns["v(vin)"], columns[node], columns["v(xdut.xlatch.tap)"]))
+        except MeasureError as error:
+            raise MeasureError(f"converter T{level}: {error}") from None
+    return np.array(levels)
 
 
 # parameters
@@ -421,7 +432,7 @@ def main():
     converter_header, converter_rows = read_record(os.path.join(folder, "converter.txt"))
     first, last = parts["full"]
     columns = {name: record_column(converter_header, converter_rows, name)[first:last] for name in converter_header}
-    transistor_levels = static_transitions(columns)
+    transistor_levels = converter_levels(columns)
 
     lines = parameter_lines(vddh, vdd, rail, step, bank, delays, latch, noise)
     write_parameters(os.path.join(folder, "model_params.txt"), lines)
