@@ -34,6 +34,8 @@ module trim_search #(
   logic [COUNT_BITS-1:0] count;
   logic [3:0]            ones;
   logic [3:0]            taken;
+  logic                  start_last;
+  logic                  start_rise;
 
   function automatic logic [COUNT_BITS-1:0] settle_count(input logic [2:0] index);
     case (index)
@@ -45,23 +47,29 @@ module trim_search #(
     endcase
   endfunction
 
+  // a start held high through reset counts as a rising edge on the first clock
+  assign start_rise = start && !start_last;
+
   // majority of the samples, counting the one taken this cycle
   logic keep;
   assign keep = (ones + 4'(msb)) > 4'(SAMPLES / 2);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= IDLE;
-      trim      <= NOMINAL;
-      done      <= 1'b0;
-      bit_index <= 3'd4;
-      count     <= '0;
-      ones      <= '0;
-      taken     <= '0;
+      state      <= IDLE;
+      trim       <= NOMINAL;
+      done       <= 1'b0;
+      bit_index  <= 3'd4;
+      count      <= '0;
+      ones       <= '0;
+      taken      <= '0;
+      start_last <= 1'b0;
     end else begin
+      start_last <= start;
+
       case (state)
         IDLE, FINISHED: begin
-          if (start) begin
+          if (start_rise) begin
             state     <= SETTLE;
             trim      <= NOMINAL;
             done      <= 1'b0;

@@ -325,6 +325,15 @@ def test_windows_match_the_search(tmp_path):
     assert sampled == expected
 
 
+def test_start_held_past_done_keeps_the_code(tmp_path):
+    binary = tmp_path / "held.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(CASES / "trim_search_held_start_tb.sv"),
+                    str(ROOT / "rtl" / "trim_search.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    assert result.stdout.splitlines() == [
+        "done code 19", "held code 19 done 1", "restarted code 16 done 0", "done code 19"]
+
+
 def write_timeline_record(path, windows, shift=0):
     """Trim pins of a search whose decisions fall shift edges after each window."""
     time = np.arange(0.0, trim_decks.falling_edge(windows[-1][1] + 4), 1e-9)
