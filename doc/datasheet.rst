@@ -75,8 +75,8 @@ The trim code is found once per part at 27 C by the trim search (rtl/trim_search
 1. Power the part and apply VREF and IBIAS. VQ settles within 3 us of VDDH reaching 2.7 V (start-up bench, 2.43 to 2.85 us at the five corners, sign-off run of commit a118581, extracted bank).
 2. Hold VIN at VMID = 0.490 V from a 50 ohm source.
 3. Clock the search at 25 MHz, and CLK from the same clock, rising where the search's clock rises. The search's settle counts are in cycles of this clock. The trim bench clocks CLK only for the sample before each of the search's samples and for the samples themselves, and stops it while VQ settles; a CLK that runs throughout the search was not simulated.
-4. Release the search's reset and pulse start across at least one falling clock edge. The search starts at code 16 and decides one bit at a time, MSB first. After each trial step it waits for VQ to settle (501, 444, 371, 289 and 225 clocks for bits 4 to 0) and takes the majority of 7 samples of D3. A bit is kept when D3 reads high, since a higher code raises VQ and the levels. Each count is 1.1 times the longest time, over the five corners, after which VQ stays within 0.1 mV of its final value for every step that the bit's trial makes (settle bench, extracted bank, sign-off run of commit 437f44f).
-5. After 1865 clocks (74.6 us) done is asserted. Store trim[4:0] and apply it to TRIM[4:0] in use.
+4. Release the search's reset and raise start. The search starts on the first falling clock edge that sees start high after one that saw it low, so start may stay high until done. A start held high through reset starts the search on the first falling edge after the release. The search starts at code 16 and decides one bit at a time, MSB first. After each trial step it waits for VQ to settle (501, 444, 371, 289 and 225 clocks for bits 4 to 0) and takes the majority of 7 samples of D3. A bit is kept when D3 reads high, since a higher code raises VQ and the levels. Each count is 1.1 times the longest time, over the five corners, after which VQ stays within 0.1 mV of its final value for every step that the bit's trial makes (settle bench, extracted bank, sign-off run of commit 437f44f).
+5. After 1865 clocks (74.6 us) done is asserted. trim[4:0] and done hold until the next rising edge of start. Store trim[4:0] and apply it to TRIM[4:0] in use.
 
 A successive approximation on a fixed target ends on the bracketing code: with the stored code, T8 lies below VMID, and with the next code above it. The error after trim is therefore up to one trim step.
 
