@@ -69,7 +69,7 @@ The specification's rows:
 | start-up peak of VQ (V) | 1.5 | 1.290 | 1.284 | 1.296 | 1.287 | 1.289 | startup |
 | power with a -1 dBFS sine (mW) | 8 | 7.49 | | | | | power |
 
-Trim, drift and DNL come from the static transfer of the whole converter with the extracted bank. In tt sample 6 the search ends one code below the static bracket, so the trim bench voids that run and trim_error_mismatch and dnl_mismatch stay open; with the code found that sample reads 0.292 LSB of error and 0.128 LSB of DNL (Trim, below). The project's rows trim_error_mismatch_met and dnl_mismatch_met hold samples 1 to 5 to the same limits, on the same runs. The model, logic and flow rows are not built. The stretch drift row gates nothing; it is missed at ff_hot (0.905 LSB), at tt by 0.0003 LSB (0.7503) and at fs_cold by 0.003 LSB (0.753).
+Trim, drift and DNL come from the static transfer of the whole converter with the extracted bank. In tt sample 6 the search ends one code below the static bracket, so the trim bench voids that run and trim_error_mismatch and dnl_mismatch stay open; with the code found that sample reads 0.292 LSB of error and 0.128 LSB of DNL (Trim, below). The project's rows trim_error_mismatch_met and dnl_mismatch_met hold samples 1 to 5 to the same limits, on the same runs. The model and the logic_bench row, which needs the model, are not built. The logic_reset row and the three flow rows are met (Trim search logic, below). The stretch drift row gates nothing; it is missed at ff_hot (0.905 LSB), at tt by 0.0003 LSB (0.7503) and at fs_cold by 0.003 LSB (0.753).
 
 The project's own rows, from the plan's budgets and its reviews:
 
@@ -130,6 +130,51 @@ A latch's offset reaches T8 divided by the gain from VIN to level 8's feed-forwa
 | tt, sample 1 | 15 | 0.48495 | 0.48561 | +0.033 | 1095 | 85 |
 
 All three lie within 0.05 LSB. The ramp reads T8 about 0.7 mV high at each, the same shift that the clock-rate bench reads between a 25 MHz and a 500 MHz clock at tt (0.72 mV, 0.036 LSB).
+
+### Trim search logic
+
+rtl/trim_search.sv runs on the falling edge of the tester's 25 MHz clock, which reaches its clk port inverted. start is registered with a reset value of 0, and the search leaves IDLE or FINISHED only on an edge that sees start high after one that saw it low. trim and done then hold until the next rising edge of start, so a tester may hold start until done. A start held high through reset starts a search on the first edge after the release. In the trim bench's pattern (reset low from 2 to 4 ns, start high from 6 to 66 ns) the search leaves IDLE on the first falling edge, as before, so the bench samples on the same edges. tests/test_trim_bench.py checks those edges in Icarus and that a start held high past done keeps the code found.
+
+The logic bench (`python3 -m measure.logic`, no corners) runs benches/trim_search_reset_tb.sv in Icarus. Its resets are asynchronous, and each is asserted 7 ns after a search edge, except the first. After each release trim and done are checked four times a clock, away from the edges, for 40 clocks, and every unknown or floating output bit counts in reset_unknowns. The testbench stops with an error when a reset misses the state that it aims at, and measure/logic.py fails on a compile error, on a line that it cannot read, and when the testbench does not reach its end line.
+
+| release | reset asserted | reset released |
+|---|---|---|
+| before_first_clock | at 2.1 ns, as in the trim bench | at 4.1 ns, before the first search edge |
+| mid_settle | halfway through the first settle interval | mid-cycle, two edges later |
+| sampling | at the fourth of bit 4's seven samples | mid-cycle, two edges later |
+| after_done | five edges after done | mid-cycle, two edges later |
+| start_held | in a settle interval, start high | mid-cycle with start still high, which falls ten edges later |
+| before_edge | in a settle interval | 10 ps before a search edge |
+| on_edge | in a settle interval | on a search edge |
+| after_edge | in a settle interval | 10 ps after a search edge |
+
+`signoff sim signoff/quatiq.toml logic --corner tt -j 1` on commit cf5dc26 read reset_unknowns = 0 over the eight releases, 160 checks each. The logic_bench row will be a second part of the same bench, a self-checking search around the real-number model.
+
+flow/config.mk and flow/constraint.sdc take the search through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2), with Yosys's built-in slang front end. The flow times and repairs it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's sg13g2_stdcell Liberty files, with derates of 0.95 early and 1.05 late on cells and nets and a hold margin of 0.1 ns. The clock tree keeps the cells' fanout limit of 8 (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um), the routing tracks follow the cells' grid (0.48 um across and 0.42 um up on Metal1 to Metal5, global routing layer adjustment 0.3), and the fillers hold no decap cells.
+
+| port | constraint |
+|---|---|
+| clk | trim_clock, 40 ns, the tester's 25 MHz clock inverted |
+| rst_n, start, msb | change 0.5 to 6 ns after the falling edge of clk, which is the tester's rising edge |
+| trim[4:0], done | 2 ns of setup and 0 ns of hold at the next falling edge of clk, where the tester strobes them |
+| inputs | driven by sg13g2_buf_4 |
+| outputs | 10 fF load |
+
+The flow bench (`python3 -m measure.flow`, no corners) runs the flow in its run folder, with WORK_HOME, HOME and every result and log there and one core, then reads the final database (6_final.odb, with the flow's extracted 6_final.spef) with openroad. violations adds the detailed router's DRC markers, the nets that check_antennas flags and the nets without wires. The worst setup and hold slacks come from one session for each corner, each with that corner's Liberty alone and the committed SDC, and the bench prints the worse of the two corners. A failed flow step, a missing result, and a count or slack that cannot be read each make it exit non-zero. From `signoff sim signoff/quatiq.toml flow --corner tt -j 1` on commit cf5dc26:
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | 12.538 | 13.344 |
+| worst hold slack (ns) | 0.373 | 0.099 |
+
+| figure | value |
+|---|---|
+| violations (DRC markers, antenna nets, unrouted nets) | 0 (0, 0, 0) |
+| cells | 32 flip-flops, 197 gates and inverters, 9 clock buffers, 39 repair buffers (8 for hold) |
+| cell area | 3899 um² in a core of 9812 um², in a die of 135.1 by 135.1 um |
+| CPU time | 1.14 minutes for the flow, 1.16 for the whole bench |
+
+The worst setup path runs from start, 6 ns after the tester's edge, to the settle counter, and the worst hold path is a trim register's own feedback at the fast corner. The die is larger than the cells need because of the platform's 17.5 um core margin, which holds its power rings.
 
 ### Ramp and supply benches
 
@@ -249,13 +294,13 @@ The sign-off run of commit a118581 on a clean clone (`.ci/run`, 8 cores, empty H
 | tiq_bank: bank_dc (the bank's own configuration) | 5 | 0.2 | 0.04 (ff_hot) | | 5 |
 | whole run | 101 | 123.1 | 9.97 | | 145 |
 
-Against the sign-off run of commit 2b3fcf5 (schematic bank, 110.7 CPU minutes), the run with the extracted bank took 12.4 CPU minutes more. The extraction's capacitors add to every whole-converter run: the sine runs rose from 8.22 and 8.55 to 9.23 and 9.97 minutes, the ramp and supply benches by 1.6 and 0.8 minutes in all, and the rail benches by 0.5 in all. The trim runs rose by 6 minutes in all, about 2 of them for the longer settle counts; each costs 2.3 to 3.2 CPU minutes, the search 107 s at tt (its 35 samples in 40 converter clocks, and settle intervals of 74 us at a 100 ns step limit) and the dc sweeps at -40, 27 and 105 C 19, 31 and 17 s. The start-up runs' finer step on the 100 us ramp adds about 6 s each. A later commit whose changes leave every simulation as it was (sign-off run of commit 08c73cb, identical figures) took 129.7 CPU minutes, the sine at tt 11.64 minutes, so a run's CPU time varies by up to 17 % and the whole run's by 5 % from one CI run to the next on this machine. Over their share a run are the sine by up to 25 %, supply and jump by up to 20 and 55 %, the trim runs at the cold corners by up to 7 %, and the rail benches that keep the 500 MHz clock or the loop's three input points by up to three times. The whole run is within its 145 minutes and leaves 42 of the 165 for the model, the logic and their faults.
+Against the sign-off run of commit 2b3fcf5 (schematic bank, 110.7 CPU minutes), the run with the extracted bank took 12.4 CPU minutes more. The extraction's capacitors add to every whole-converter run: the sine runs rose from 8.22 and 8.55 to 9.23 and 9.97 minutes, the ramp and supply benches by 1.6 and 0.8 minutes in all, and the rail benches by 0.5 in all. The trim runs rose by 6 minutes in all, about 2 of them for the longer settle counts; each costs 2.3 to 3.2 CPU minutes, the search 107 s at tt (its 35 samples in 40 converter clocks, and settle intervals of 74 us at a 100 ns step limit) and the dc sweeps at -40, 27 and 105 C 19, 31 and 17 s. The start-up runs' finer step on the 100 us ramp adds about 6 s each. A later commit whose changes leave every simulation as it was (sign-off run of commit 08c73cb, identical figures) took 129.7 CPU minutes, the sine at tt 11.64 minutes, so a run's CPU time varies by up to 17 % and the whole run's by 5 % from one CI run to the next on this machine. Over their share a run are the sine by up to 25 %, supply and jump by up to 20 and 55 %, the trim runs at the cold corners by up to 7 %, and the rail benches that keep the 500 MHz clock or the loop's three input points by up to three times. The whole run is within its 145 minutes and leaves 42 of the 165 for the model, the logic and their faults. The logic bench takes under a second and the flow bench 1.16 CPU minutes (`signoff sim` of commit cf5dc26); neither was part of that run.
 
 ## Using it
 
 signoff is a tool that the project needs: it is the project's sign-off, installed on the design machine, and `signoff help` is its manual. It runs the benches at every corner and mismatch sample, holds each figure to the specification's limits (signoff/quatiq.limits.toml, included unchanged) and to the project's own rows (signoff/quatiq.toml), and prints a verdict on its last line. Only SIGNOFF PASS on that last line is signed off. SIGNOFF OPEN means that every item still failing is listed in signoff/pending with its reason.
 
-Two commands do all the set-up on a fresh machine with the design tools installed (ngspice, Icarus Verilog, the IHP SG13G2 PDK in $PDK_ROOT and signoff). Python packages are installed into build/venv from requirements.txt.
+Two commands do all the set-up on a fresh machine with the design tools installed (ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts in $FLOW_HOME, the IHP SG13G2 PDK in $PDK_ROOT and signoff). Python packages are installed into build/venv from requirements.txt.
 
 ```
 make ramp     # whole converter, rising ramp at 500 MS/s over its own span at tt: codes, order and transitions
@@ -294,9 +339,10 @@ The CPU time of each run of a sign-off run is read with `python3 -m measure.cpu_
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits; tiq_bank.spice is typed out by tiq_bank.py from its size table |
-| benches/ | plain ngspice decks; harness.sp is the test board that the whole-converter decks include, code16.sp its trim pins at code 16 |
+| benches/ | plain ngspice decks; harness.sp is the test board that the whole-converter decks include, code16.sp its trim pins at code 16; the search's reset testbench for Icarus |
 | layout/ | the drawn quantizer bank (klayout.db and the kit's PCells), the script that draws its picture, and the own LU.b and wide-metal measurements |
 | rtl/ | the trim search (SystemVerilog) |
+| flow/ | the trim search's configuration and constraints for the kit's OpenROAD flow, and the Tcl that reads its final database |
 | measure/ | measurements in Python (numpy, scipy), run after the benches |
 | tests/ | tests of the measurement code, the encoder's netlist and the retyped decks; tests/cases/ holds their inputs and tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations (the whole converter, and the drawn bank alone), the locked limits and the pending list |
