@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 CORNERS = ("slow", "fast")
-FLOW_MINUTES = 30
-READ_MINUTES = 5
+FLOW_MINUTES = 15
+READ_MINUTES = 3
 
 VIOLATIONS = ("drc_markers", "antenna_nets", "unrouted_nets")
 SLACK = re.compile(r"worst slack (max|min) (\S+)")
