@@ -1,4 +1,4 @@
-"""Trim search benches in Icarus: unknown outputs after reset."""
+"""Trim search benches in Icarus: unknown outputs after reset, and the search around the model."""
 
 import os
 import re
@@ -9,6 +9,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH = ROOT / "rtl" / "trim_search.sv"
 RESET_BENCH = ROOT / "benches" / "trim_search_reset_tb.sv"
+SEARCH_BENCH = ROOT / "benches" / "trim_search_model_tb.sv"
+MODEL = ROOT / "model" / "quatiq_model.sv"
+CASES = ROOT / "tests" / "cases"
+
+# part file, temperature of the search, and whether halved settle counts must end off the bracket
+SEARCH_CASES = [
+    ("model_part_bottom.txt", 27.0, False),
+    ("model_part_top.txt", 27.0, False),
+    ("model_part_middle.txt", -40.0, False),
+    ("model_part_middle.txt", 105.0, False),
+    ("model_part_slow_rail.txt", 27.0, True),
+]
+
+PART = re.compile(r"part (\S+) at ([-0-9.]+) C: bracket (\d+), T8 [-0-9.]+ V there, [-0-9.]+ V one code up")
+CHECK = re.compile(r"check (\w+) (pass|fail)")
+HALVED = re.compile(r"halved counts: code (-?\d+)")
+FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
+SEARCH_END = re.compile(r"end of search bench, (\d+) failures")
 TIMEOUT = 300
 
 RELEASE = re.compile(r"release (\w+) checks (\d+) unknowns (\d+)")
@@ -20,11 +38,11 @@ class LogicError(Exception):
     pass
 
 
-def run_icarus(name, sources, folder):
+def run_icarus(name, sources, folder, defines=(), plusargs=()):
     """Compile and run one testbench in folder; its output, or LogicError."""
     binary = os.path.join(folder, f"{name}.vvp")
     try:
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + [str(source) for source in sources],
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + list(defines) + [str(source) for source in sources],
                                   capture_output=True, text=True, timeout=TIMEOUT)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise LogicError(f"{name}: iverilog did not run: {error}") from None
@@ -34,7 +52,7 @@ def run_icarus(name, sources, folder):
         raise LogicError(f"{name}: iverilog failed (exit {compiled.returncode}), see {name}_compile.log")
 
     try:
-        ran = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+        ran = subprocess.run(["vvp", "-n", binary] + list(plusargs), cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise LogicError(f"{name}: vvp did not finish: {error}") from None
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
@@ -78,7 +96,69 @@ def reset_part(folder):
     return {"reset_unknowns": reset_unknowns(text)}
 
 
-PARTS = [("reset", reset_part)]
+def search_result(text):
+    """Failed checks of one search run, the bracket, and the halved search's code."""
+    bracket = halved = ended = None
+    failed = []
+    checks = 0
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or FINISH.fullmatch(line):
+            continue
+        found = PART.fullmatch(line)
+        if found:
+            bracket = int(found.group(3))
+            continue
+        found = CHECK.fullmatch(line)
+        if found:
+            checks += 1
+            if found.group(2) == "fail":
+                failed.append(found.group(1))
+            continue
+        found = HALVED.fullmatch(line)
+        if found:
+            halved = int(found.group(1))
+            continue
+        found = SEARCH_END.fullmatch(line)
+        if found:
+            ended = int(found.group(1))
+            continue
+        raise LogicError(f"search bench: unparsed line {line!r}")
+    if bracket is None or halved is None or ended is None or checks == 0:
+        raise LogicError("search bench did not reach its end")
+    if ended != len(failed):
+        raise LogicError(f"search bench: {len(failed)} failed checks read, its end line says {ended}")
+    return failed, bracket, halved
+
+
+def halved_counts():
+    from measure.trim_decks import settle_counts
+    counts, _ = settle_counts(SEARCH.read_text())
+    return [f"-Ptrim_search_model_tb.HALF{bit}={max(counts[bit] // 2, 1)}" for bit in range(5)]
+
+
+def search_part(folder):
+    failures = 0
+    for number, (part, temp, halved_must_fail) in enumerate(SEARCH_CASES):
+        name = f"search_{number}"
+        defines = [f'-Ptrim_search_model_tb.PART="{CASES / part}"'] + halved_counts()
+        text = run_icarus(name, [SEARCH_BENCH, MODEL, SEARCH], folder, defines, [f"+temp={temp:g}"])
+        failed, bracket, halved = search_result(text)
+        for check in failed:
+            print(f"logic: {part} at {temp:g} C: {check} failed", file=sys.stderr)
+        failures += len(failed)
+        note = f"halved counts end on {halved}"
+        if halved_must_fail:
+            if halved == bracket:
+                print(f"logic: {part} at {temp:g} C: the search with halved settle counts still ends on the "
+                      f"bracket {bracket}", file=sys.stderr)
+                failures += 1
+            note += ", off the bracket as it must"
+        print(f"logic: {part} at {temp:g} C: bracket {bracket}, {len(failed)} failed checks, {note}", file=sys.stderr)
+    return {"failures": failures}
+
+
+PARTS = [("reset", reset_part), ("search", search_part)]
 
 
 def main():

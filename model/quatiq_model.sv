@@ -2,7 +2,7 @@
 
 // Real-number model of quatiq. Every coefficient is read from PARAMS, which the
 // model bench (measure/model_bench.py) writes from block simulations at one
-// corner. Times in the file are in seconds, voltages in volts.
+// corner: "name value" lines, in seconds and volts, and lines starting with #.
 module quatiq_model #(
   parameter        PARAMS = "quatiq_model.params",
   parameter int    SEED   = 1
@@ -112,19 +112,17 @@ module quatiq_model #(
 
   initial begin
     int file, found;
-    string name;
+    string line, name;
     real value;
     file = $fopen(PARAMS, "r");
     if (file == 0) $fatal(1, "quatiq_model: cannot open %s", PARAMS);
     read_count = 0;
-    while (!$feof(file)) begin
-      found = $fscanf(file, "%s %f\n", name, value);
-      if (found == 2) begin
-        set_parameter(name, value);
-        read_count++;
-      end else if (found > 0) begin
-        $fatal(1, "quatiq_model: unreadable line in %s after %0d values", PARAMS, read_count);
-      end
+    while ($fgets(line, file)) begin
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      found = $sscanf(line, "%s %f", name, value);
+      if (found != 2) $fatal(1, "quatiq_model: unreadable line in %s: %s", PARAMS, line);
+      set_parameter(name, value);
+      read_count++;
     end
     $fclose(file);
     // 32 rail codes, 11 scalars and 11 coefficients of each level
