@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/quatiq.toml
 
-.PHONY: setup layout layout-png rules ramp test signoff bench crossings mismatch trim-check clean
+.PHONY: setup layout layout-png rules ramp test signoff bench crossings mismatch trim-check power_sine_codes clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -58,6 +58,18 @@ trim-check: setup
 	python3 -m measure.trim_check build/trim_check/ss_cold/spec/trim/ss_cold || status=1; \
 	signoff sim $(CONFIG) trim --corner tt --samples 2 -j 1 --out build/trim_check/sample; \
 	python3 -m measure.trim_check build/trim_check/sample/spec/trim/tt_sample_1 || status=1; \
+	exit $$status
+
+# outside CI: the power bench's transistor sine against the model on the same samples,
+# at tt and ss_cold, as the share of samples whose codes agree
+power_sine_codes: setup layout
+	status=0; \
+	signoff sim $(CONFIG) power --corner tt --samples 0 -j 1 --out build/sine_codes/power_tt || status=1; \
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/sine_codes/model_tt || status=1; \
+	python3 -m measure.sine_agreement build/sine_codes/power_tt/spec/power/tt build/sine_codes/model_tt/spec/model/tt 27 1.2 3.3 || status=1; \
+	signoff sim $(CONFIG) power --corner ss_cold --samples 0 -j 1 --out build/sine_codes/power_ss_cold || status=1; \
+	signoff sim $(CONFIG) model --corner ss_cold --samples 0 -j 1 --out build/sine_codes/model_ss_cold || status=1; \
+	python3 -m measure.sine_agreement build/sine_codes/power_ss_cold/spec/power/ss_cold build/sine_codes/model_ss_cold/spec/model/ss_cold -40 1.08 2.7 || status=1; \
 	exit $$status
 
 # LU.b and wide-metal spacing of the drawn bank, measured beside the kit's DRC

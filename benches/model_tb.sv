@@ -5,7 +5,6 @@
 module model_tb;
   parameter PARAMETER_FILE = "model_params.txt";
   localparam real PERIOD = 2.0;
-  localparam real FIRST_EDGE = 1.0;
   localparam real VMID = 0.49;
 
   string mode, out_name;
@@ -13,6 +12,7 @@ module model_tb;
   real   temp = 27.0;
   real   vdd = 1.2;
   real   vddh = 3.3;
+  real   first_edge = 1.0;
 
   real        vin = VMID;
   logic       clk = 1'b0;
@@ -38,9 +38,10 @@ module model_tb;
   // the tester's pins are low at power-up, until the search's reset drives them
   assign trim = (searching && !$isunknown(search_trim)) ? search_trim : tester_trim;
 
-  // converter clock, rising edges at FIRST_EDGE + n PERIOD
+  // converter clock, rising edges at first_edge + n PERIOD
   initial begin
-    #(FIRST_EDGE);
+    void'($value$plusargs("first_edge_ns=%f", first_edge));
+    #(first_edge);
     forever begin
       clk = 1'b1;
       #(PERIOD / 2.0) clk = 1'b0;
@@ -80,7 +81,8 @@ module model_tb;
     tester_trim = 5'(trim_code);
     wanted = points;
     vin = low;
-    #(FIRST_EDGE - PERIOD / 2.0);
+    void'($value$plusargs("first_edge_ns=%f", first_edge));
+    #(first_edge - PERIOD / 2.0);
     for (int n = 0; n <= points + 2; n++) begin
       vin = low + (high - low) * n / points;
       #(PERIOD);
@@ -119,7 +121,7 @@ module model_tb;
     vin = VMID;
     fork
       forever begin
-        #(FIRST_EDGE) tck = 1'b1;
+        #1.0 tck = 1'b1;
         forever #(TRIM_PERIOD / 2.0) tck = ~tck;
       end
       begin

@@ -221,33 +221,81 @@ def bank_figures(folder, corner_temp):
 
 # delays
 
+def sine_crossings(time, source, tap, outputs, trips, first):
+    """(level, direction, input slope, delay) of every output crossing after time first.
+
+    Each output crossing of the tap is paired with the latest crossing of
+    the level's trip by the input in the same direction; an input crossing
+    that the output never answered has no pair.
+    """
+    found = []
+    slope = np.gradient(source, time)
+    for level, (output, trip) in enumerate(zip(outputs, trips), 1):
+        inputs = delay_measure.crossings(time, source, np.full_like(source, trip))
+        for answer, direction in delay_measure.crossings(time, output, tap):
+            if answer < first:
+                continue
+            earlier = [cause for cause, way in inputs if way == direction and cause < answer]
+            if not earlier:
+                continue
+            cause = earlier[-1]
+            found.append((level, direction, abs(float(np.interp(cause, time, slope))), answer - cause))
+    return found
+
+
+def fit_delays(crossings):
+    """base + slope term / sqrt(slope) for each level and direction.
+
+    The slope term is one for each direction and the base one for each level,
+    fitted together by least squares over both sines. A level's output has
+    not settled between the crossings of a near-Nyquist sine, and how far it
+    had settled depends on the level's place in the sine, which its base
+    carries.
+    """
+    figures = {}
+    worst = 0.0
+    for direction, edge in ((1, "rise"), (-1, "fall")):
+        points = [(level, slope, delay) for level, way, slope, delay in crossings if way == direction]
+        answered = sorted({level for level, _, _ in points})
+        if len(answered) < LEVELS // 2:
+            raise MeasureError(f"only {len(answered)} levels answered a {edge} of the sines")
+        basis = np.zeros((len(points), LEVELS + 1))
+        delays = np.zeros(len(points))
+        for row, (level, slope, delay) in enumerate(points):
+            basis[row, level - 1] = 1.0
+            basis[row, LEVELS] = 1.0 / np.sqrt(slope)
+            delays[row] = delay
+        solution, *_ = np.linalg.lstsq(basis, delays, rcond=None)
+        worst = max(worst, float(np.max(np.abs(delays - basis @ solution))))
+        # a level that never answered takes the base of the nearest one that did
+        bases = solution[:LEVELS].copy()
+        for level in range(1, LEVELS + 1):
+            if level not in answered:
+                nearest = min(answered, key=lambda other: abs(other - level))
+                bases[level - 1] = solution[nearest - 1]
+        figures[f"{edge}_base"] = bases
+        figures[f"{edge}_slope"] = np.full(LEVELS, solution[LEVELS])
+    figures["fit_error"] = worst
+    return figures
+
+
 def delay_figures(folder):
     header, rows = read_record(os.path.join(folder, "delay_dc.txt"))
     names = ["v(src)", "v(xlatch.tap)"] + model_decks.LEVEL_NODES
     sweep = [record_column(header, rows, name) for name in names]
     trips = delay_measure.static_trips(sweep[0], sweep[1], sweep[2:])
 
-    header, rows = read_record(os.path.join(folder, "delay_tran.txt"))
-    time = record_column(header, rows, "time")
-    columns = [record_column(header, rows, name) for name in names]
-    _, windows = model_decks.ramp_points()
-    measured = []
-    for first, last in windows:
-        keep = (time >= first) & (time <= last)
-        if np.count_nonzero(keep) < 10:
-            raise MeasureError("the delay record does not cover a ramp")
-        part = [column[keep] for column in columns]
-        measured.append(delay_measure.level_delays(time[keep], part[0], part[1], part[2:], trips))
-    fast, slow = model_decks.SLOPES
-    figures = {}
-    for index, edge in enumerate(("rise", "fall")):
-        at_fast, at_slow = measured[0][index], measured[1][index]
-        # delay = base + slope term / sqrt(slope), through both slopes
-        term = (at_slow - at_fast) / (1.0 / np.sqrt(slow) - 1.0 / np.sqrt(fast))
-        figures[f"{edge}_slope"] = term
-        figures[f"{edge}_base"] = at_fast - term / np.sqrt(fast)
-        figures[f"{edge}_fast"] = at_fast
-        figures[f"{edge}_slow"] = at_slow
+    first = 1.0 / model_decks.SINE_FREQUENCY
+    crossings = []
+    for record in ("delay_sine.txt", "delay_wider.txt"):
+        header, rows = read_record(os.path.join(folder, record))
+        time = record_column(header, rows, "time")
+        columns = [record_column(header, rows, name) for name in names]
+        crossings += sine_crossings(time, columns[0], columns[1], columns[2:], trips, first)
+    figures = fit_delays(crossings)
+    delays = [delay for *_, delay in crossings]
+    figures["mean"] = float(np.mean(delays))
+    figures["count"] = len(crossings)
     return figures
 
 
@@ -280,13 +328,35 @@ def latch_offset(path):
     return float(0.5 * (inputs[first_one] + inputs[last_zero])), float(inputs[last_zero] - inputs[first_one])
 
 
+def latch_aperture(path):
+    """Offset from the clock edge at which a crossing of the reference is last seen by the latch."""
+    header, rows = read_record(path)
+    time = record_column(header, rows, "time")
+    output = record_column(header, rows, "v(qstep)")
+    supply = float(np.max(record_column(header, rows, "v(clk)")))
+    offsets = model_decks.APERTURE_FIRST + model_decks.APERTURE_STEP * np.arange(model_decks.APERTURE_CLOCKS)
+    read = model_decks.CLOCK_EDGE + model_decks.CLOCK_PERIOD * np.arange(model_decks.APERTURE_CLOCKS) \
+        + 0.9 * model_decks.CLOCK_PERIOD
+    seen = np.interp(read, time, output) > 0.5 * supply
+    if not seen[0] or seen[-1]:
+        raise MeasureError(f"{os.path.basename(path)}: the aperture slice does not turn from seen to missed")
+    # the split with the fewest decisions on the wrong side; near the aperture
+    # a slice may decide either way, as its last decision leaves it inclined
+    wrong = [np.count_nonzero(~seen[:split]) + np.count_nonzero(seen[split:]) for split in range(1, len(seen))]
+    split = 1 + int(np.argmin(wrong))
+    return float(0.5 * (offsets[split - 1] + offsets[split]))
+
+
 def latch_figures(folder, vdd):
     found = [latch_offset(os.path.join(folder, f"latch_{supply * 100:.0f}.txt"))
              for supply in model_decks.LATCH_SUPPLIES]
     offsets = [offset for offset, _ in found]
     slope, _ = np.polyfit(model_decks.LATCH_SUPPLIES, offsets, 1)
+    apertures = [latch_aperture(os.path.join(folder, f"latch_{supply * 100:.0f}.txt"))
+                 for supply in model_decks.LATCH_SUPPLIES]
     return {"offset_nom": float(np.interp(vdd, model_decks.LATCH_SUPPLIES, offsets)), "offset_vdd": float(slope),
-            "offsets": offsets, "band": max(band for _, band in found)}
+            "offsets": offsets, "band": max(band for _, band in found),
+            "aperture": float(np.interp(vdd, model_decks.LATCH_SUPPLIES, apertures)), "apertures": apertures}
 
 
 # noise
@@ -317,7 +387,7 @@ def parameter_lines(vddh, vdd, rail, step, bank, delays, latch, noise):
         "vddh_nom": vddh, "vq_vddh": rail["vq_vddh"], "vq_temp1": rail["vq_temp1"], "vq_temp2": rail["vq_temp2"],
         "rail_tau1": step["rail_tau1"], "rail_tau2": step["rail_tau2"], "rail_share1": step["rail_share1"],
         "rail_nom": model_decks.BANK_NOMINAL, "vdd_nom": vdd, "offset_nom": latch["offset_nom"],
-        "offset_vdd": latch["offset_vdd"],
+        "offset_vdd": latch["offset_vdd"], "aperture": latch["aperture"],
     }
     lines += [f"{name} {value:.7g}" for name, value in scalars.items()]
     per_level = {
@@ -437,8 +507,8 @@ def main():
     lines = parameter_lines(vddh, vdd, rail, step, bank, delays, latch, noise)
     write_parameters(os.path.join(folder, "model_params.txt"), lines)
     write_parameters(os.path.join(folder, "model_quiet.txt"), lines, {"noise": lambda name: "0"})
-    # every level on one delay: the mean of the fast-ramp delays, no slope term
-    mean_delay = float(np.mean(np.concatenate([delays["rise_fast"], delays["fall_fast"]])))
+    # every level on one delay, the mean of those read on the sines, with no slope term
+    mean_delay = delays["mean"]
     write_parameters(os.path.join(folder, "model_static.txt"), lines, {
         "noise": lambda name: "0", "rise_slope": lambda name: "0", "fall_slope": lambda name: "0",
         "rise_base": lambda name: f"{mean_delay:.7g}", "fall_base": lambda name: f"{mean_delay:.7g}"})
@@ -492,7 +562,9 @@ def main():
     print(f"trim_code = {code}")
     print(f"noise_uv = {float(np.max(noise)) * 1e6:.1f}")
     print(f"latch_offset_mv = {latch['offset_nom'] * 1e3:.3f}")
-    print(f"delay_mean_ps = {float(np.mean(np.concatenate([delays['rise_fast'], delays['fall_fast']]))) * 1e12:.1f}")
+    print(f"latch_aperture_ps = {latch['aperture'] * 1e12:.1f}")
+    print(f"delay_mean_ps = {delays['mean'] * 1e12:.1f}")
+    print(f"delay_fit_error_ps = {delays['fit_error'] * 1e12:.1f}")
     print(f"rail_tau1_us = {step['rail_tau1'] * 1e6:.3f}")
     print(f"rail_tau2_us = {step['rail_tau2'] * 1e6:.3f}")
     print(f"rail_fit_ratio = {step['rail_fit_ratio']:.3f}")

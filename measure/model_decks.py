@@ -26,19 +26,31 @@ BANK_LOW = 0.15
 BANK_HIGH = 0.85
 BANK_STEP = 1e-3
 
-# full-scale ramps at the near-Nyquist slope of the sine and at a third of it
-RAMP_LOW = 0.23
-RAMP_HIGH = 0.75
-SLOPES = (0.222e9, 0.074e9)
-RAMP_REST = 1.5e-9
+# Delays are read on near-Nyquist sines, where a level's output has no time
+# to settle between crossings and answers sooner than after a ramp from rest:
+# -1 dBFS of the bank's own full scale, and 1.4 times that, so that every
+# level is crossed at two slopes. Three periods each, the first left out.
+SINE_FREQUENCY = 127 / 256 * 500e6
+SINE_PERIODS = 3
+SINE_LEVEL = 10 ** (-1 / 20)
+SINE_WIDER = 1.4
 DELAY_TMAX = 10e-12
 
 # latch: one slice, its input ramped through the reference at the 500 MHz clock
 LATCH_SUPPLIES = (1.08, 1.20, 1.32)
 LATCH_REFERENCE = 0.55
 LATCH_SWING = 3e-3
-LATCH_CLOCKS = 60
+LATCH_CLOCKS = 45
 CLOCK_PERIOD = 2e-9
+CLOCK_EDGE = 1.025e-9
+
+# aperture: a second slice sees its input cross the reference at a set time
+# from each clock edge, 10 ps later each clock, on 40 mV ramps of 0.2 V/ns
+APERTURE_FIRST = -150e-12
+APERTURE_STEP = 10e-12
+APERTURE_CLOCKS = 41
+APERTURE_SWING = 20e-3
+APERTURE_RAMP = 100e-12
 
 # output noise integrated over the whole band of the level's output node
 NOISE_LOW = 1e3
@@ -197,24 +209,9 @@ def bank_sweeps():
     return sweeps
 
 
-def ramp_points():
-    """Source PWL, a rise and a fall at each slope with rests between, and the window of each slope."""
-    swing = RAMP_HIGH - RAMP_LOW
-    points = [(0.0, RAMP_LOW), (0.5e-9, RAMP_LOW)]
-    windows = []
-    for slope in SLOPES:
-        start = points[-1][0]
-        for target in (RAMP_HIGH, RAMP_LOW):
-            end = points[-1][0] + swing / slope
-            points += [(end, target), (end + RAMP_REST, target)]
-        windows.append((start, points[-1][0]))
-    return points, windows
-
-
 def delay_deck(header, netlist, temp):
-    points, _ = ramp_points()
-    stop = points[-1][0]
-    text = preamble("quatiq per-level delay at two input slopes, latches as load", header, netlist, temp)
+    stop = SINE_PERIODS / SINE_FREQUENCY
+    text = preamble("quatiq per-level delay on near-Nyquist sines, latches as load", header, netlist, temp)
     text += f"""
 vvdd vdd_s 0 {{vdd}}
 rvdd vdd_s vdd 0.5
@@ -224,7 +221,7 @@ vvq vq 0 {BANK_NOMINAL}
 vclk clk_s 0 0
 rclk clk_s clk 50
 
-vsrc src 0 dc {VMID} pwl({" ".join(f"{time * 1e9:.4f}n {value:g}" for time, value in points)})
+vsrc src 0 dc {VMID} sin({VMID} 0.1 {SINE_FREQUENCY:.6g} 0)
 rsrc src vin 50
 xbank vin t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vq 0 tiq_bank
 xlatch t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 clk
@@ -240,12 +237,38 @@ set wr_vecnames
 save {saves}
 dc vsrc 0.2 0.8 1m
 wrdata delay_dc.txt {saves}
+meas dc span_t1_v when v(t1)=v(xlatch.tap) rise=1
+meas dc span_t15_v when v(t15)=v(xlatch.tap) rise=1
+let sine_offset_v = (span_t1_v + span_t15_v) / 2
+let sine_amplitude_v = {SINE_LEVEL:.6f} * (16 / 14) * (span_t15_v - span_t1_v) / 2
+let wider_amplitude_v = {SINE_WIDER:g} * sine_amplitude_v
+print sine_offset_v sine_amplitude_v wider_amplitude_v
+alter @vsrc[sin] = [ $&sine_offset_v $&sine_amplitude_v {SINE_FREQUENCY:.6g} 0 ]
+alter vsrc dc = $&sine_offset_v
 tran {DELAY_TMAX * 1e12:g}p {stop * 1e9:.4f}n 0 {DELAY_TMAX * 1e12:g}p
-wrdata delay_tran.txt {saves}
+wrdata delay_sine.txt {saves}
+setplot dc1
+alter @vsrc[sin] = [ $&sine_offset_v $&wider_amplitude_v {SINE_FREQUENCY:.6g} 0 ]
+tran {DELAY_TMAX * 1e12:g}p {stop * 1e9:.4f}n 0 {DELAY_TMAX * 1e12:g}p
+wrdata delay_wider.txt {saves}
 .endc
 .end
 """
     return text
+
+
+def aperture_points():
+    """The aperture slice's input: low while the clock is low, up through the reference at each offset."""
+    low = LATCH_REFERENCE - APERTURE_SWING
+    high = LATCH_REFERENCE + APERTURE_SWING
+    points = [(0.0, low)]
+    for clock in range(APERTURE_CLOCKS):
+        edge = CLOCK_EDGE + clock * CLOCK_PERIOD
+        crossing = edge + APERTURE_FIRST + clock * APERTURE_STEP
+        points += [(edge - 0.9e-9, low), (crossing - APERTURE_RAMP, low), (crossing + APERTURE_RAMP, high),
+                   (edge + 0.8e-9, high)]
+    points.append((points[-1][0] + 0.3e-9, low))
+    return " ".join(f"{time * 1e12:.1f}p {value:.4f}" for time, value in points)
 
 
 def latch_deck(header, netlist, temp):
@@ -265,17 +288,20 @@ vinn inn 0 {LATCH_REFERENCE}
 vinp inp 0 pwl(0 {low} 1n {low} {stop * 1e9:.3f}n {high})
 xslice inp inn clk clkn q vdd 0 latch_slice
 cq q 0 12f
+vstep step 0 pwl({aperture_points()})
+xaperture step inn clk clkn qstep vdd 0 latch_slice
+cqstep qstep 0 12f
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(inp) v(inn) v(q)
+save v(clk) v(inp) v(inn) v(q) v(step) v(qstep)
 """
     for supply in LATCH_SUPPLIES:
         text += f"""alterparam vlatch = {supply:g}
 reset
 tran 10p {stop * 1e9:.3f}n
-wrdata latch_{supply * 100:.0f}.txt v(clk) v(inp) v(inn) v(q)
+wrdata latch_{supply * 100:.0f}.txt v(clk) v(inp) v(inn) v(q) v(step) v(qstep)
 """
     text += """.endc
 .end

@@ -47,8 +47,9 @@ module quatiq_model #(
   real fall_base [1:LEVELS];
   real fall_slope [1:LEVELS];
 
-  // latch offset at the level's output, linear in VDD
-  real vdd_nom, offset_nom, offset_vdd;
+  // latch offset at the level's output, linear in VDD, and the latch's aperture:
+  // it decides on its input as it stands that long after the clock edge
+  real vdd_nom, offset_nom, offset_vdd, aperture;
 
   // input-referred noise of each level, rms; an estimate from .noise
   real noise [1:LEVELS];
@@ -83,6 +84,7 @@ module quatiq_model #(
       else if (name == "vdd_nom") vdd_nom = value;
       else if (name == "offset_nom") offset_nom = value;
       else if (name == "offset_vdd") offset_vdd = value;
+      else if (name == "aperture") aperture = value;
       else $fatal(1, "quatiq_model: unknown parameter %s", name);
       return;
     end
@@ -125,9 +127,9 @@ module quatiq_model #(
       read_count++;
     end
     $fclose(file);
-    // 32 rail codes, 11 scalars and 11 coefficients of each level
-    if (read_count != CODES + 11 + 11 * LEVELS)
-      $fatal(1, "quatiq_model: %0d values in %s, expected %0d", read_count, PARAMS, CODES + 11 + 11 * LEVELS);
+    // 32 rail codes, 12 scalars and 11 coefficients of each level
+    if (read_count != CODES + 12 + 11 * LEVELS)
+      $fatal(1, "quatiq_model: %0d values in %s, expected %0d", read_count, PARAMS, CODES + 12 + 11 * LEVELS);
   end
 
   // rail
@@ -208,8 +210,9 @@ module quatiq_model #(
     return delay < DELAY_MAX ? delay : DELAY_MAX;
   endfunction
 
-  // level output at time now against threshold: the input's side after the
-  // latest crossing in effect, looking back DELAY_MAX at most
+  // level output as the latch takes it at the edge at time now, against
+  // threshold: the input's side after the latest crossing in effect by the
+  // end of the aperture, looking back DELAY_MAX at most
   function automatic logic level_state(input int k, input real threshold, input real now);
     int  later, earlier, found;
     real crossing_time [2];
@@ -232,7 +235,7 @@ module quatiq_model #(
     end
     after_latest = history_value[newest] > threshold;
     if (found == 0) return after_latest;
-    if (crossing_time[0] + crossing_delay(k, crossing_slope[0]) <= now) return after_latest;
+    if (crossing_time[0] + crossing_delay(k, crossing_slope[0]) <= now + aperture) return after_latest;
     // the latest crossing is still pending: the output shows the side before
     // it, unless the crossing before that was itself undone in time
     if (found == 2 && crossing_time[1] + crossing_delay(k, crossing_slope[1]) > crossing_time[0])
