@@ -283,7 +283,12 @@ def delay_figures(folder):
     header, rows = read_record(os.path.join(folder, "delay_dc.txt"))
     names = ["v(src)", "v(xlatch.tap)"] + model_decks.LEVEL_NODES
     sweep = [record_column(header, rows, name) for name in names]
-    trips = delay_measure.static_trips(sweep[0], sweep[1], sweep[2:])
+    trips = []
+    for level, output in enumerate(sweep[2:], 1):
+        try:
+            trips.append(crossing(sweep[0], output, sweep[1]))
+        except MeasureError as error:
+            raise MeasureError(f"delay sweep, T{level}: {error}") from None
 
     first = 1.0 / model_decks.SINE_FREQUENCY
     crossings = []
