@@ -33,7 +33,7 @@ First review
      - major
      - ENOB is computed in the converter's own codes by a four-parameter sine fit. The error budget is 0.1 LSB rms of INL, 12 ps rms of delay spread and 0.05 LSB rms of noise and ripple.
      - tests/test_enob.py (ideal 4-bit reads 3.90); model bench
-     - fit tested; the model bench is not built yet (pending)
+     - fit tested (an ideal 4-bit quantizer reads 3.90 bits). The model bench splits its sine's error into the levels' 0.10 to 0.12, the delays' 0.08 to 0.32 and the noise's 0 to 0.04 LSB rms beyond quantization (sign-off run of commit 1d01603, model); the delays' share is over its budget, and model_enob is open at tt and sf_cold
    * - DR4
      - While VDDH ramps, the pass gate is undefined until the OTA's input pair conducts, so VQ follows VDDH towards 1.6 V, or to VDDH with IBIAS late or absent.
      - blocker
@@ -63,7 +63,7 @@ First review
      - major
      - Settle intervals of the search come from the regulator's step response. The whole run is held to 165 CPU minutes and the CPU time of every bench run is recorded.
      - CPU table in the README, from the CI run
-     - closed for the schematic: the sign-off run of commit 2b3fcf5 took 110.7 CPU minutes, trim runs 1.8 to 2.9 minutes each, with the search's settle intervals from the rail's measured step response (README, CPU time). The drawn bank, the model and the logic have 45 of the 165 minutes left
+     - closed for the schematic: the sign-off run of commit 2b3fcf5 took 110.7 CPU minutes, trim runs 1.8 to 2.9 minutes each, with the search's settle intervals from the rail's measured step response (README, CPU time). With the drawn bank, the model, the logic and the flow the run of commit 1d01603 took 139.7 of its 165 CPU minutes
 
 Second review
 -------------
@@ -95,7 +95,7 @@ Second review
      - major
      - The power bench's transistor codes are compared with the model's sample by sample, also at ss_cold.
      - power bench (sine_codes, enob_schematic_bits); comparison with the model
-     - ENOB met: the sine bench at the corner's own full scale reads 3.76 bits at tt and 3.74 bits at ss_cold. Codes still open: 13 of 16 at tt and 12 at ss_cold (sign-off run of commit 184403c, schematic), after three attempts. The model comparison waits for the model
+     - ENOB met: the sine bench at the corner's own full scale reads 3.68 bits at tt and 3.70 bits at ss_cold. Codes still open: 13 of 16 at tt and 12 at ss_cold, after three attempts. On the same 256 samples the model's codes agree with the transistors' on 60.5 % at tt and 84.8 % at ss_cold, 98.8 % and 100 % within one code; the model sees 13 and 12 codes as well and swallows the short peaks, but reads the sine 0.29 bit low at tt (sign-off run of commit 1d01603, extracted bank and model; README, Real-number model)
    * - R4
      - CLKB could be read as inverted CLK, which leaves the encoder 1 ns for a 1.5 ns path at ss_cold. A slow ramp hides a late word, a fast input does not.
      - major
@@ -201,7 +201,7 @@ The first cut's netlists, benches, measurements and waveforms were reviewed by r
      - major
      - One size table feeds the schematic and the layout, and the layout fault leaves out a tie row.
      - the bank's layout; make rules; signoff/tiq_bank.toml faults
-     - closed for the layout: spice/tiq_bank.py types out the schematic and is read by the layout script, and the fault missing_substrate_tie patches the layout script, remakes the layout and fails `make rules` (LU.b 29.78 um against 20 um; sign-off run of commit a118581). The short-channel fault patches the same table and waits for the model
+     - closed for the layout: spice/tiq_bank.py types out the schematic and is read by the layout script, and the fault missing_substrate_tie patches the layout script, remakes the layout and fails `make rules` (LU.b 29.78 um against 20 um; sign-off run of commit a118581). The short-channel fault patches level 4's channel length in the same table, types out the netlist and draws the bank again in its copy, and fails model_enob_met (3.16 bits at ss_cold by signoff sim of the patched copy of commit 41c4e69; caught in the sign-off run of commit 1d01603)
    * - P4
      - With a fast local loop, comp_cap_to_vss may no longer break the main loop's margin.
      - major
@@ -235,7 +235,7 @@ The schematic that closed corners and mismatch (sign-off run of commit 5746cd8 o
      - blocker
      - Budgets in time points of the whole converter; static quantities from operating points; clock periods only where a figure needs them; the step may grow where nothing switches.
      - README, CPU time, from each CI run (measure/cpu_watch.py)
-     - closed for the whole run: 123.1 CPU minutes with the extracted bank (sign-off run of commit a118581), against 145 until the model and the logic are built; the longest run 9.97 minutes (power at tt), trim runs 2.3 to 3.2 minutes. Over their share a run: the sine by up to 25 %, supply and jump by up to 20 and 55 %, trim at the cold corners by up to 7 %, and the rail benches by up to three times. The schematic run of commit 2b3fcf5 took 110.7
+     - closed for the whole run: 139.7 CPU minutes in all and 130.9 in ngspice, with the extracted bank, the model and its fault, the logic, the flow and every fault inside (sign-off run of commit 1d01603), against 165; the longest run 10.69 minutes (power at tt), trim runs up to 3.21 minutes, model runs 1.71 to 2.45 minutes with Icarus. Over their share a run: the sine by up to 34 %, supply and jump by up to 11 and 64 %, trim at ss_cold by 7 %, and the rail benches by up to three times. The schematic run of commit 2b3fcf5 took 110.7 CPU minutes
    * - C2
      - Transitions were read on the sample grid of short ramps, so DNL carried up to 0.15 LSB of a cold corner's code width and T8 half a sample step.
      - major
@@ -246,8 +246,8 @@ The schematic that closed corners and mismatch (sign-off run of commit 5746cd8 o
      - A successive approximation on a fixed target ends on the bracketing code, not the nearest, and the plan asked the logic bench for the nearest.
      - major
      - The trim bench checks the bracket (T8 below VMID with the code, above it with the next) and prints the trim step at level 8; the logic bench checks the bracket.
-     - trim bench (bracket check, trim_step row); logic_bench (not built)
-     - closed in the trim bench at the five corners and in seven of the eight samples, trim step 5.76 to 5.84 mV (limit 6 mV, 0.3 LSB). In tt sample 6 the search ends on code 16, where code 17's static T8 lies 0.09 mV below VMID; the converter's clocked decision lies at least 0.06 mV of VIN above the static T8, the run is voided, and trim_error_mismatch and dnl_mismatch stay open after three attempts (sign-off run of commit a118581, extracted bank; Design failures, Search one code below the static bracket). The logic bench waits for the model
+     - trim bench (bracket check, trim_step row); logic_bench
+     - closed in the trim bench at the five corners and in seven of the eight samples, trim step 5.76 to 5.84 mV (limit 6 mV, 0.3 LSB). In tt sample 6 the search ends on code 16, where code 17's static T8 lies 0.09 mV below VMID; the converter's clocked decision lies at least 0.06 mV of VIN above the static T8, the run is voided, and trim_error_mismatch and dnl_mismatch stay open after three attempts (sign-off run of commit a118581, extracted bank; Design failures, Search one code below the static bracket). The logic bench checks the bracket from the model's static levels on five parts, codes 0, 31, 16 at -40 C, 13 at 105 C and 15 on the slowest rail, and every search ends on it (failures = 0, sign-off run of commit 1d01603)
    * - C4
      - The README called the latch a StrongARM; it is a double-tail latch.
      - minor
@@ -265,13 +265,13 @@ The schematic that closed corners and mismatch (sign-off run of commit 5746cd8 o
      - minor
      - The extracted run's power is watched; the shunt's standing current is the first lever.
      - power bench on the extracted bank
-     - watched: 7.49 mW at tt with the extracted bank and the latch's balanced loads (sign-off run of commit a118581), 7.44 mW on the schematic of commit 2b3fcf5. The shunt's standing current is unchanged
+     - closed: 7.494 mW at tt with the extracted bank and the latch's balanced loads (sign-off runs of commits a118581 and 1d01603), 7.44 mW on the schematic of commit 2b3fcf5. The shunt's standing current is unchanged
    * - F1
      - The settle counts belonged to the first cut's 1.6 MHz loop; the main loop crosses at 0.25 to 0.36 MHz (loop bench) and the shunt's reference filters add a tail of several microseconds, and the model's rail would follow the code at once.
      - blocker
      - Counts from the measured step response at the slowest corner, tail included; the model's rail gets that step response, so that short counts fail the logic bench.
-     - settle bench; trim bench; logic_bench (not built)
-     - closed on the transistors as C5. The model's step response and the logic bench's short-count case wait for the model
+     - settle bench; trim bench; logic_bench
+     - closed: on the transistors as C5. The model's rail follows each code step with two time constants fitted to the envelope of the rail's residue, tail included (0.11 to 0.41 us and 3.4 to 4.7 us over the corners); with every settle count halved the search on the slowest rail's part ends on code 16 instead of its bracket 15, and with the full counts on 15 (logic bench, sign-off run of commit 1d01603)
    * - F2
      - signoff renumbers an extracted netlist's devices, so the trim and bank_dc benches, which printed thresholds of xdut.xbank.xqn8, would stop once the bank has its layout key.
      - blocker
@@ -295,4 +295,4 @@ The schematic that closed corners and mismatch (sign-off run of commit 5746cd8 o
      - major
      - Start acts on its rising edge; code and done hold until the next one; a held-start case in the logic bench; the handshake in the datasheet.
      - logic_bench
-     - open: waits for the logic bench. The datasheet asks for a start pulse across one falling clock edge
+     - closed: start is registered and a search begins only on its rising edge; in the logic bench trim and done stay for 100 clocks with start held high, and a new rising edge repeats the search on all five parts (failures = 0, sign-off run of commit 1d01603). The datasheet gives the handshake

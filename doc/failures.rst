@@ -373,3 +373,14 @@ With the extracted bank, the trim bench's bracket check voided two of its 13 run
 The first attempt sized the settle counts to 1.1 times the longest time, over the five corners, after which VQ stays within 0.1 mV of its final value (501, 444, 371, 289 and 225 clocks for bits 4 to 0, settle bench, extracted bank). sf_cold then ended on code 12, but fs_cold ended on code 19, where code 20's static T8 lies 0.16 mV below VMID, and tt sample 6 still ended on 16 (sign-off run of commit 437f44f). With level 8's latch input and the tap saved, the search at fs_cold showed that input 113 to 121 mV above the tap before each sampling edge of code 20, and the latch still decided low. One latch slice with ideal inputs decided high only from 39 mV above its tap at tt and 55 mV at fs_cold (ngspice, the kit's tt and fs models, schematic), because its regenerative outputs were loaded unequally: an inverter input on outp and one 1u/0.13u gate on outn.
 
 The second attempt gave each output both loads, a dummy inverter on outn and a dummy gate on outp, and the slice then decided high from 0.4 mV at both corners. All five corners and seven of the eight tt samples now end on their bracket (signoff sim of the trim bench at every corner and sample, commit f5f9337), with the latch decision at 0.16 to 0.41 ns against 0.43 ns before at ss_cold. The third attempt doubled the settle counts once more (1002, 888, 742, 578 and 450 clocks; signoff sim of the tt samples on a copy of commit f5f9337 with those counts and the two nodes saved). In tt sample 6 VQ then lay within 0.01 mV of its static value at code 17 and level 8's latch input stood 69 to 72 mV above the tap before each sampling edge, and all 7 samples still read low. While the latch decides, its input pair's kickback pulls that input down by about 100 mV, where the tap, on 5.4 pF, moves by about 1 mV. With the gain of 1107 from VIN to that input, the decision is therefore made at least 0.06 mV of VIN (0.003 LSB) above the static T8 in this sample, and a part whose next code lies that close below VMID ends one code low, 0.292 LSB from VMID in this sample, within the 0.5 LSB of trim_error. The bench voids such a run, so trim_error_mismatch and dnl_mismatch stay open with these three attempts. The counts of the first attempt are kept.
+
+Model ENOB against the transistor sine
+--------------------------------------
+
+The model's levels, rail and latch come from block simulations at each corner, and its static transitions agree with the whole converter's within 0.013 LSB. Its ENOB for the near-Nyquist sine rests on how each level's delay is modelled, and three ways of reading the delays were tried. Each was compared with the power bench's transistor sine on the same 256 samples (measure/sine_agreement.py). The first two used power runs by signoff sim of the present circuits at tt and ss_cold and model runs on working copies between commits a2a7abf and 41c4e69, and the third the sign-off run of commit 1d01603 (extracted bank, model).
+
+The first read each level's rise and fall delays on full-scale ramps from rest at the sine's steepest slope (0.222 V/ns) and at a third of it, and fitted base + term / sqrt(slope). The model then read 3.72 bits at tt and 3.26 at ss_cold against the transistors' 3.68 and 3.70, and agreed on 59 % of the samples at ss_cold. Near the sine's peaks a level stays on one side only briefly, its output never settles there, and it answers the next crossing sooner than after a ramp from rest, which ramps cannot show.
+
+The second read the delays on near-Nyquist sines of the bank with its latches held in precharge, at -1 dBFS of the bank's own full scale and at 1.4 times that, with base and term fitted for each level and direction, and added the latch's aperture (25 to 45 ps, from one slice against ramps that cross its reference at set times from the clock edge). It agreed on 80 % of the samples at ss_cold, every sample within one code, and read 3.45 bits against 3.70. Each level had only two slopes, and several fits came out with a negative base.
+
+The third keeps one slope term for each direction and a base for each level, fitted over both sines together. It agrees on 84.8 % of the samples at ss_cold (3.655 against 3.702 bits on those samples) but on 60.5 % at tt (3.391 against 3.680), where the model answers the falling crossings late. Moving the falling bases 60 ps earlier gave 73 % and 3.50 bits at tt. The same sines with the latches clocked, each output averaged over one clock period, agreed on only 47 % at tt, and a single-pole level with a window of the input, fitted to the sines' crossings, missed some of them by more than 2 ns. The third way is kept. model_enob stays open at tt (3.437 bits) and sf_cold (3.370 bits), and model_enob_met holds ss_cold, ff_hot and fs_cold (3.647, 3.842 and 3.641 bits, sign-off run of commit 1d01603).

@@ -47,7 +47,7 @@ The mid-scale target VMID is 0.490 V. It is where level 8 has equal NMOS and PMO
 
 ## Results
 
-Every figure below comes from ngspice, in the sign-off run `signoff run signoff/quatiq.toml` that `.ci/run` made on a clean clone of commit a118581 on an 8-core machine with an empty HOME. In every bench that holds the quantizer bank, the bank is the drawn one, extracted with capacitance only; the regulator, the latch bank and the encoder are schematic, with their estimated wire loads. A figure of a bench that holds only the bank (bank_dc) is extracted; the others are called extracted bank below. That run ended SIGNOFF FAIL on one item besides the pending ones: signoff took the settle bench's residue (0.088 mV at most) for a figure printed without its unit's prefix, and the bench now lists it as printed in mV. The real-number model is not built. Every item that still fails is listed in signoff/pending with its figure.
+Every figure below comes from ngspice, in the sign-off run `signoff run signoff/quatiq.toml` that `.ci/run` made on a clean clone of commit a118581 on an 8-core machine with an empty HOME. In every bench that holds the quantizer bank, the bank is the drawn one, extracted with capacitance only; the regulator, the latch bank and the encoder are schematic, with their estimated wire loads. A figure of a bench that holds only the bank (bank_dc) is extracted; the others are called extracted bank below. That run ended SIGNOFF FAIL on one item besides the pending ones: signoff took the settle bench's residue (0.088 mV at most) for a figure printed without its unit's prefix, and the bench now lists it as printed in mV. The sign-off run of commit 1d01603 (`.ci/run` on a clean clone, passed) read the same trim errors and codes, power and sine figures with the same circuits and benches, and adds the model, logic and flow rows, whose figures below are from that run. It ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn bank alone, with all three planted faults of the converter's configuration caught. Every item that still fails is listed in signoff/pending with its figure.
 
 Corners: tt (27 C, 3.3 V, 1.2 V); ss_cold (-40 C, 2.7 V, 1.08 V); ff_hot (105 C, 3.6 V, 1.32 V); sf_cold and fs_cold (-40 C, 2.7 V, 1.08 V). Mismatch rows give the range over their eight fixed-seed samples.
 
@@ -68,8 +68,16 @@ The specification's rows:
 | start-up settling (us) | 10 | 2.70 | 2.85 | 2.44 | 2.43 | 2.68 | startup |
 | start-up peak of VQ (V) | 1.5 | 1.290 | 1.284 | 1.296 | 1.287 | 1.289 | startup |
 | power with a -1 dBFS sine (mW) | 8 | 7.49 | | | | | power |
+| model transitions against the transistors (LSB) | 0.3 | 0.012 | 0.013 | 0.012 | 0.005 | 0.006 | model |
+| model ENOB, -1 dBFS near Nyquist (bit) | at least 3.5 | 3.437 | 3.647 | 3.842 | 3.370 | 3.641 | model |
+| model ENOB, stretch (bit) | at least 3.8 | 3.437 | 3.647 | 3.842 | 3.370 | 3.641 | model |
+| failures of the search bench around the model | 0 | 0 | | | | | logic |
+| unknown outputs after reset in Icarus | 0 | 0 | | | | | logic |
+| routing and DRC violations in the OpenROAD flow | 0 | 0 | | | | | flow |
+| worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 12.538 | | | | | flow |
+| worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.099 | | | | | flow |
 
-Trim, drift and DNL come from the static transfer of the whole converter with the extracted bank. In tt sample 6 the search ends one code below the static bracket, so the trim bench voids that run and trim_error_mismatch and dnl_mismatch stay open; with the code found that sample reads 0.292 LSB of error and 0.128 LSB of DNL (Trim, below). The project's rows trim_error_mismatch_met and dnl_mismatch_met hold samples 1 to 5 to the same limits, on the same runs. The model and the logic_bench row, which needs the model, are not built. The logic_reset row and the three flow rows are met (Trim search logic, below). The stretch drift row gates nothing; it is missed at ff_hot (0.905 LSB), at tt by 0.0003 LSB (0.7503) and at fs_cold by 0.003 LSB (0.753).
+Trim, drift and DNL come from the static transfer of the whole converter with the extracted bank. In tt sample 6 the search ends one code below the static bracket, so the trim bench voids that run and trim_error_mismatch and dnl_mismatch stay open; with the code found that sample reads 0.292 LSB of error and 0.128 LSB of DNL (Trim, below). The project's rows trim_error_mismatch_met and dnl_mismatch_met hold samples 1 to 5 to the same limits, on the same runs. The model rows come from the model, the logic and flow rows from Icarus and the OpenROAD flow, all in the sign-off run of commit 1d01603. The model agrees with the whole converter's static transitions within 0.013 LSB at every corner, but reads the near-Nyquist sine below 3.5 bits at tt and sf_cold, where the transistors read 3.68 bits at tt, so model_enob stays open there and the project's row model_enob_met holds the other three corners (Real-number model, below). The search bench, the reset test and the flow rows are met (Trim search logic, below). The stretch drift row gates nothing; it is missed at ff_hot (0.905 LSB), at tt by 0.0003 LSB (0.7503) and at fs_cold by 0.003 LSB (0.753).
 
 The project's own rows, from the plan's budgets and its reviews:
 
@@ -148,7 +156,19 @@ The logic bench (`python3 -m measure.logic`, no corners) runs benches/trim_searc
 | on_edge | in a settle interval | on a search edge |
 | after_edge | in a settle interval | 10 ps after a search edge |
 
-`signoff sim signoff/quatiq.toml logic --corner tt -j 1` on commit cf5dc26 read reset_unknowns = 0 over the eight releases, 160 checks each. The logic_bench row will be a second part of the same bench, a self-checking search around the real-number model.
+The sign-off run of commit 1d01603 read reset_unknowns = 0 over the eight releases, 160 checks each.
+
+The same bench then runs benches/trim_search_model_tb.sv, a self-checking testbench of the search around the real-number model, once for each part below. A part is a model parameter set in tests/cases/, typed out by tests/cases/model_parts.py from the model bench's sets at tt and ss_cold with every level moved by one offset. The testbench reads the bracketing code from the model's own static levels (the highest code whose T8 lies below VMID, or 0 where none does) and then checks that a search with start raised and held ends on it with done high, that trim and done stay for 100 clocks while start stays high, that dropping and raising start clears done and repeats the result, and that no search takes over 200 us. A second copy of the part beside it is searched with every settle count halved (as measure.trim_decks reads them from the RTL). Since the model's levels do not depend on the clock rate, the converter runs at 100 MHz in this bench. failures counts the failed checks, plus one if the slow-rail part's halved search still ends on its bracket, and measure/logic.py fails on a line that it cannot read and when the testbench does not reach its end.
+
+| part | search at | bracket | halved counts end on |
+|---|---|---|---|
+| bottom: every level 100 mV up, no code's T8 below VMID | 27 C | 0 | 0 |
+| top: every level 100 mV down, every code's T8 below VMID | 27 C | 31 | 31 |
+| middle, as characterised at tt | -40 C | 16 | 16 |
+| middle, as characterised at tt | 105 C | 13 | 13 |
+| slow rail, ss_cold, code 16's T8 0.3 mV above VMID | 27 C | 15 | 16, off the bracket |
+
+All checks pass (failures = 0, sign-off run of commit 1d01603). With halved counts the rail is still about 0.65 mV of T8 short of its final value when bit 4 is decided at ss_cold, which is enough to keep the bit on the slow-rail part. The planted fault search_wrong_decision (tests/faults/search_wrong_decision.patch) stores bit 0 against its samples' majority, and the bench reads 5 failures.
 
 flow/config.mk and flow/constraint.sdc take the search through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2), with Yosys's built-in slang front end. The flow times and repairs it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's sg13g2_stdcell Liberty files, with derates of 0.95 early and 1.05 late on cells and nets and a hold margin of 0.1 ns. The clock tree keeps the cells' fanout limit of 8 (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um), the routing tracks follow the cells' grid (0.48 um across and 0.42 um up on Metal1 to Metal5, global routing layer adjustment 0.3), and the fillers hold no decap cells.
 
@@ -175,6 +195,41 @@ The flow bench (`python3 -m measure.flow`, no corners) runs the flow in its run 
 | CPU time | 1.14 minutes for the flow, 1.16 for the whole bench |
 
 The worst setup path runs from start, 6 ns after the tester's edge, to the settle counter, and the worst hold path is a trim register's own feedback at the fast corner. The die is larger than the cells need because of the platform's 17.5 um core margin, which holds its power rings.
+
+### Real-number model
+
+model/quatiq_model.sv is one module with the converter's ports (vin, clk, trim, vddh, vdd and temp as reals or bits, d[3:0] registered with the converter's latency of one clock). Its coefficients are read from a parameter file that the model bench writes from block simulations at the corner:
+
+| part | equation | characterised by |
+|---|---|---|
+| rail | VQ = vq_code[trim] + vq_vddh (VDDH - VDDH0) + vq_temp1 dT + vq_temp2 dT^2 | operating points of the regulator, shunt, trim divider, bank and VQ/2 divider with VIN at VMID: codes 0 to 31 at 27 C, VDDH from 2.7 to 3.6 V, code 16 at -40 and 105 C |
+| rail steps | each code step decays as share1 exp(-t/tau1) + (1 - share1) exp(-t/tau2) | a transient of the same block through codes 0, 16 and 8, 40 us each; the fit follows the envelope of the residue, tail included |
+| levels | T_k = trip_k + vq1_k dVQ + vq2_k dVQ^2 + temp1_k dT + temp2_k dT^2 + offset(VDD) / gain_k | dc sweeps of the bank alone on ideal rails of 1.00, 1.10 and 1.20 V at 27 C and of 1.10 V at -40 and 105 C; each level where its feed-forward output crosses VQ/2 |
+| delays | a crossing of T_k with slope s is seen after base_k + term / sqrt(s), for rising and falling inputs apart, if the input has not crossed back first | the bank with its latches (held in precharge) on two near-Nyquist sines, -1 dBFS of its own full scale and 1.4 times that |
+| latch | offset linear in VDD; the decision is taken on the levels as they stand one aperture after the clock edge | one latch slice at 1.08, 1.20 and 1.32 V: a slow ramp through its reference, and ramps that cross it at set times from the clock edge |
+| noise | a normal deviate of noise_k added to each level's threshold at every decision, seeded | .noise of each level at its own trip, its output noise integrated to 100 GHz and divided by the level's gain; an estimate, since ngspice has no periodic noise analysis |
+
+Between the latches and the output the model applies the circuit's bubble corrector (the majority of each level and its two neighbours) and encoder.
+
+The model bench (`python3 -m measure.model_bench`) runs those block simulations, two at a time, and one dc sweep of the whole converter at code 16 at the corner's temperature, as the trim bench reads it. It writes the parameters to its run folder (model_params.txt, and rail.txt for the datasheet's plot) and then runs the model in Icarus (benches/model_tb.sv): a slow ramp at code 16 for the static transitions, the trim search (rtl/trim_search.sv) at 27 C and VMID, and a coherent sine of 2031 cycles in 4096 samples (247.9 MHz) at -1 dBFS of the model's own full scale with the code found. model_agreement is the largest difference between the model's fifteen transitions and the whole converter's. ENOB is the four-parameter fit of IEEE 1241 in codes. The same sine with every level on one delay and no noise, and with the delays but no noise, splits the error into the levels', the delays' and the noise's shares.
+
+| figure (model bench, sign-off run of commit 1d01603) | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| largest transition difference, model against transistors (LSB, limit 0.3) | 0.0115 | 0.0125 | 0.0118 | 0.0054 | 0.0059 |
+| ENOB, -1 dBFS near Nyquist (bit, limit 3.5) | 3.437 | 3.647 | 3.842 | 3.370 | 3.641 |
+| ENOB, levels only | 3.901 | 3.906 | 3.884 | 3.913 | 3.909 |
+| error beyond quantization: levels, delays, noise (LSB rms) | 0.111, 0.294, 0.000 | 0.108, 0.200, 0.035 | 0.121, 0.075, 0.014 | 0.104, 0.324, 0.021 | 0.106, 0.208, 0.000 |
+| trim code of the search on the model | 16 | 16 | 15 | 12 | 20 |
+| mean level delay on the -1 dBFS sine (ps) | 531 | 671 | 465 | 532 | 529 |
+| latch offset (mV), aperture (ps) | 0.63, 25 | 1.02, 45 | 1.02, 15 | 0.76, 35 | 1.02, 25 |
+| input-referred noise, worst level (uV rms, estimate) | 128 | 119 | 142 | 114 | 117 |
+| rail step: tau1, tau2 (us) | 0.18, 4.02 | 0.41, 4.70 | 0.11, 3.36 | 0.14, 4.10 | 0.26, 4.07 |
+
+The search on the model ends on the same codes as the trim bench's co-simulated search at every corner. The model reads the near-Nyquist sine low at tt and sf_cold, where its delays, read with the latches in precharge, leave the falling answers late; the transistor sine reads 3.68 bits at tt (Design failures, Model ENOB against the transistor sine). model_enob is pending there, and model_enob_met holds the other three corners.
+
+The sign-off run's own records give the share of samples on which the model's codes agree with the transistors' for the power bench's sine (256 samples at 248.05 MHz, the power bench's offset and amplitude, the model's clock edge on the bench's source clock): 60.5 % at tt and 84.8 % at ss_cold, with 98.8 % and 100 % within one code, the transistors reading 3.680 and 3.702 bits and the model 3.391 and 3.655 bits on those samples (`python3 -m measure.sine_agreement` on the power and model runs of the sign-off run of commit 1d01603). `make power_sine_codes` makes the same runs and comparison outside CI.
+
+The planted fault short_channel_quantizer (tests/faults/short_channel_quantizer.patch) draws level 4's quantizer NMOS at 0.13 um in the size table, and its build step types out the netlist and draws the bank again, so the fault reaches the extracted bank. The level then moves up past level 6 and the model's ENOB falls below 3.5 bits at the corners that model_enob_met holds (3.16 bits at ss_cold by signoff sim of the patched copy of commit 41c4e69); the sign-off run of commit 1d01603 caught it.
 
 ### Ramp and supply benches
 
@@ -271,30 +326,34 @@ The extracted column is the sign-off run of commit a118581. The schematic column
 
 ### CPU time
 
-The sign-off run of commit a118581 on a clean clone (`.ci/run`, 8 cores, empty HOME) took 20 minutes from start to end and 123.1 CPU minutes in its ngspice processes, of which 122.9 in the converter's configuration and 0.2 in the drawn bank's own. No run took over 12 minutes. The shell's `times` at the end of `.ci/run` read 124.5 user and 0.6 system minutes for everything that it started, the bank's drawing, DRC, LVS, extraction and rule measurements, the tests and the packages among them. Each run's figure is the user and system time of its ngspice processes, read from the process table every half second while the run went on (`python3 -m measure.cpu_watch`, outside CI). The budgets are the plan's, from the architecture's CI table; the whole run may take 145 CPU minutes until the model and the logic are built, and 165 with them.
+The sign-off run of commit 1d01603 on a clean clone (`.ci/run`, 8 cores, empty HOME) took 26 minutes from start to end. The shell's `times` at the end of `.ci/run` read 138.8 user and 0.9 system minutes for everything that it started: the packages, the tests, the bank's drawing, DRC, LVS and extraction, every simulation in ngspice and Icarus, the OpenROAD flow and the three faults of the converter's configuration. Of those, 130.9 CPU minutes were spent in ngspice processes, read from the process table every half second while the run went on (`python3 -m measure.cpu_watch`, outside CI, keeping only the run's own folders). The model bench's runs print their own CPU time, ngspice and Icarus together (cpu_s, 1.71 to 2.45 minutes a run). The budgets are the plan's, from the architecture's CI table.
 
-| bench | runs | CPU min in all | longest run (min) | budget a run (min) | budget in all (min) |
+| bench | runs | CPU min in ngspice | longest run (min) | budget a run (min) | budget in all (min) |
 |---|---|---|---|---|---|
-| trim | 13 | 35.2 | 3.21 (sf_cold) | 3 | 39 |
-| power (sine, 256 samples) | 2 | 19.2 | 9.97 (tt) | 8 | 16 |
-| ramp | 5 | 11.2 | 2.76 (sf_cold) | 3 | 15 |
-| supply | 5 | 11.2 | 2.41 (fs_cold) | 2 | 10 |
-| jump | 5 | 7.4 | 1.55 (fs_cold) | 1 | 5 |
-| supply_step | 5 | 7.0 | 1.52 (ss_cold) | 0.5 | 2.5 |
-| ripple | 5 | 6.5 | 1.41 (sf_cold) | 0.75 | |
-| loop | 5 | 6.0 | 1.56 (ss_cold) | 0.75 | |
-| startup | 5 | 5.0 | 1.03 (ss_cold) | 0.75 | 11.3 for the three |
-| clockrate (tt, ss_cold, ff_hot) | 3 | 4.8 | 1.64 (tt) | 1.5 | 4.5 |
-| latch | 5 | 1.4 | 0.29 (fs_cold) | 0.5 | 2.5 |
-| overrange | 5 | 1.2 | 0.27 (fs_cold) | 0.5 | 2.5 |
-| settle | 5 | 0.7 | 0.15 (ss_cold) | | |
-| bank_dc (5 corners, 16 mismatch samples) | 21 | 0.7 | 0.04 | | |
-| delay | 2 | 0.3 | 0.18 (ss_cold) | | 3 for the three |
-| fault rail_decoupling_small (loop at five corners) | 5 | 5.1 | 1.16 (ss_cold) | | part of 16.5 for the faults |
+| trim | 13 | 31.7 | 3.21 (ss_cold) | 3 | 39 |
+| power (sine, 256 samples) | 2 | 20.0 | 10.69 (tt) | 8 | 16 |
+| ramp | 5 | 10.7 | 2.62 (sf_cold) | 3 | 15 |
+| supply | 5 | 10.3 | 2.22 (ss_cold) | 2 | 10 |
+| jump | 5 | 8.1 | 1.64 (fs_cold) | 1 | 5 |
+| supply_step | 5 | 7.0 | 1.58 (ss_cold) | 0.5 | 2.5 |
+| model (9.7 minutes with Icarus) | 5 | 7.0 | 1.90 (ss_cold); 2.45 with Icarus | 2.5 | 12.5 |
+| ripple | 5 | 6.8 | 1.45 (sf_cold) | 0.75 | |
+| loop | 5 | 5.2 | 1.28 (ss_cold) | 0.75 | |
+| startup | 5 | 5.1 | 1.12 (sf_cold) | 0.75 | 11.3 for the three |
+| clockrate (tt, ss_cold, ff_hot) | 3 | 5.0 | 1.79 (tt) | 1.5 | 4.5 |
+| latch | 5 | 1.5 | 0.35 (fs_cold) | 0.5 | 2.5 |
+| overrange | 5 | 1.3 | 0.27 (ss_cold) | 0.5 | 2.5 |
+| settle | 5 | 0.8 | 0.16 (fs_cold) | | |
+| bank_dc (5 corners, 16 mismatch samples) | 21 | 0.8 | 0.04 | | |
+| delay | 2 | 0.3 | 0.17 (ss_cold) | | 3 for the three |
+| logic (Icarus) and flow (OpenROAD) | 2 | 0 | 1.16 for the flow | | 8 |
+| fault rail_decoupling_small (loop at five corners) | 5 | 5.1 | 1.28 (ss_cold) | | |
+| fault short_channel_quantizer (model at ss_cold, ff_hot and fs_cold) | 3 | 4.1 | 1.78 (ss_cold) | | |
+| fault search_wrong_decision (logic) | 1 | 0 | | | 16.5 for the faults |
 | tiq_bank: bank_dc (the bank's own configuration) | 5 | 0.2 | 0.04 (ff_hot) | | 5 |
-| whole run | 101 | 123.1 | 9.97 | | 145 |
+| whole run | 112 | 130.9 in ngspice, 139.7 in all | 10.69 | | 165 |
 
-Against the sign-off run of commit 2b3fcf5 (schematic bank, 110.7 CPU minutes), the run with the extracted bank took 12.4 CPU minutes more. The extraction's capacitors add to every whole-converter run: the sine runs rose from 8.22 and 8.55 to 9.23 and 9.97 minutes, the ramp and supply benches by 1.6 and 0.8 minutes in all, and the rail benches by 0.5 in all. The trim runs rose by 6 minutes in all, about 2 of them for the longer settle counts; each costs 2.3 to 3.2 CPU minutes, the search 107 s at tt (its 35 samples in 40 converter clocks, and settle intervals of 74 us at a 100 ns step limit) and the dc sweeps at -40, 27 and 105 C 19, 31 and 17 s. The start-up runs' finer step on the 100 us ramp adds about 6 s each. A later commit whose changes leave every simulation as it was (sign-off run of commit 08c73cb, identical figures) took 129.7 CPU minutes, the sine at tt 11.64 minutes, so a run's CPU time varies by up to 17 % and the whole run's by 5 % from one CI run to the next on this machine. Over their share a run are the sine by up to 25 %, supply and jump by up to 20 and 55 %, the trim runs at the cold corners by up to 7 %, and the rail benches that keep the 500 MHz clock or the loop's three input points by up to three times. The whole run is within its 145 minutes and leaves 42 of the 165 for the model, the logic and their faults. The logic bench takes under a second and the flow bench 1.16 CPU minutes (`signoff sim` of commit cf5dc26); neither was part of that run.
+The whole run is within its 165 CPU minutes and leaves 25 of them. Against the sign-off run of commit a118581 (123.1 CPU minutes in ngspice), the model and its fault add 11.1 minutes in ngspice, and the same benches took 3.3 minutes less, within the run-to-run spread of this machine: the sine at tt took 9.97 to 11.64 minutes in four earlier runs with the same deck. Over their share a run are the sine by up to 34 %, supply and jump by up to 11 and 64 %, the trim run at ss_cold by 7 %, and the rail benches that keep the 500 MHz clock or the loop's three input points by up to three times. A single run stays within 12 minutes, the sine at tt with the least margin.
 
 ## Using it
 
@@ -319,6 +378,7 @@ make layout                            # the drawn quantizer bank, build/layout/
 make layout-png                        # its picture, doc/tiq_bank_layout.png
 make signoff CONFIG=signoff/tiq_bank.toml   # the drawn bank alone: DRC, LVS, extraction and its DNL
 make rules                             # LU.b and wide-metal spacing of the drawn bank (GDS=, CELL= to change the input)
+make power_sine_codes                  # outside CI: the transistor sine against the model, sample by sample, at tt and ss_cold
 ```
 
 Two of the kit's rules are also measured by the project's own scripts, which take a GDS file and optionally a cell (`python3 layout/latchup.py GDS [CELL]`), flatten the cell and print one figure on their last line. The layer numbers, the layer derivations and the rule values are read from the kit's KLayout tech files under $PDK_ROOT at every run.
@@ -339,9 +399,10 @@ The CPU time of each run of a sign-off run is read with `python3 -m measure.cpu_
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits; tiq_bank.spice is typed out by tiq_bank.py from its size table |
-| benches/ | plain ngspice decks; harness.sp is the test board that the whole-converter decks include, code16.sp its trim pins at code 16; the search's reset testbench for Icarus |
+| benches/ | plain ngspice decks; harness.sp is the test board that the whole-converter decks include, code16.sp its trim pins at code 16, rail_block.sp the regulator with its loads for the model bench; the testbenches of the model and of the search for Icarus |
 | layout/ | the drawn quantizer bank (klayout.db and the kit's PCells), the script that draws its picture, and the own LU.b and wide-metal measurements |
 | rtl/ | the trim search (SystemVerilog) |
+| model/ | the real-number model of the converter (SystemVerilog) |
 | flow/ | the trim search's configuration and constraints for the kit's OpenROAD flow, and the Tcl that reads its final database |
 | measure/ | measurements in Python (numpy, scipy), run after the benches |
 | tests/ | tests of the measurement code, the encoder's netlist and the retyped decks; tests/cases/ holds their inputs and tests/faults/ the planted faults |
