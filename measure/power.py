@@ -13,14 +13,20 @@ CYCLES = 127
 SINE_START = 10e-9
 
 
-def main():
-    header, rows = load_record("power.txt")
+def sine_codes(header, rows):
+    """The SAMPLES codes of the sine, from its first sampling edge on."""
     time, vin, clock, vdd = record_columns(header, rows, ["time", "v(vin)", "v(clk)", "v(vdd)"])
     bits = record_columns(header, rows, BITS)
     _, codes, sampled_at = converter_samples(time, vin, clock, bits, float(np.median(vdd)))
     codes = codes[sampled_at >= SINE_START][:SAMPLES]
     if len(codes) < SAMPLES:
         raise MeasureError(f"{len(codes)} samples of the sine, not {SAMPLES}")
+    return codes
+
+
+def main():
+    header, rows = load_record("power.txt")
+    codes = sine_codes(header, rows)
     print(f"sine_codes = {codes_seen(codes)}")
     value, noise = enob(codes, CYCLES)
     print(f"enob_schematic_bits = {value:.4g}")

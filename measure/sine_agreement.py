@@ -7,11 +7,9 @@ import sys
 import numpy as np
 
 from measure import model_bench
-from measure.codes import MeasureError
+from measure.codes import MeasureError, load_wrdata, read_header
 from measure.enob import enob
-from measure.power import CYCLES, SAMPLES, SINE_START
-from measure.sampling import BITS, converter_samples, record_columns
-from measure.codes import load_wrdata, read_header
+from measure.power import CYCLES, SAMPLES, SINE_START, sine_codes
 
 FREQUENCY_GHZ = CYCLES / SAMPLES * 0.5
 CLOCK_DELAY_NS = 1.0
@@ -27,15 +25,7 @@ def printed(text, name):
 
 def transistor_codes(power_folder):
     path = os.path.join(power_folder, "power.txt")
-    header = read_header(path)
-    rows = load_wrdata(path)
-    time, vin, clock, vdd = record_columns(header, rows, ["time", "v(vin)", "v(clk)", "v(vdd)"])
-    bits = record_columns(header, rows, BITS)
-    _, codes, sampled_at = converter_samples(time, vin, clock, bits, float(np.median(vdd)))
-    codes = codes[sampled_at >= SINE_START][:SAMPLES]
-    if len(codes) < SAMPLES:
-        raise MeasureError(f"{len(codes)} transistor samples, not {SAMPLES}")
-    return codes
+    return sine_codes(read_header(path), load_wrdata(path))
 
 
 def model_codes(root, model_folder, power_folder, corner):
