@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/quatiq.toml
 
-.PHONY: setup layout layout-png rules ramp test signoff bench crossings mismatch trim-check clean
+.PHONY: setup layout layout-png rules ramp test signoff bench crossings mismatch trim-check jump-lead clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -59,6 +59,12 @@ trim-check: setup
 	signoff sim $(CONFIG) trim --corner tt --samples 2 -j 1 --out build/trim_check/sample; \
 	python3 -m measure.trim_check build/trim_check/sample/spec/trim/tt_sample_1 || status=1; \
 	exit $$status
+
+# outside CI: shortest lead of a full-scale input step before the sampling edge
+jump-lead: setup layout
+	status=0; for corner in tt ss_cold; do \
+	  signoff sim benches/jump_lead.toml jump_lead --corner $$corner -j 1 --out build/jump_lead/$$corner || status=1; \
+	done; exit $$status
 
 # LU.b and wide-metal spacing of the drawn bank, measured beside the kit's DRC
 GDS ?= build/layout/tiq_bank.gds
