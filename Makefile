@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/quatiq.toml
 
-.PHONY: setup layout layout-png rules ramp test signoff bench crossings mismatch trim-check jump-lead clean
+.PHONY: setup layout layout-png rules ramp test signoff bench crossings mismatch trim-check jump-lead datasheet plots clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -65,6 +65,17 @@ jump-lead: setup layout
 	status=0; for corner in tt ss_cold; do \
 	  signoff sim benches/jump_lead.toml jump_lead --corner $$corner -j 1 --out build/jump_lead/$$corner || status=1; \
 	done; exit $$status
+
+# doc/characteristics.rst from a sign-off run: make datasheet RUN=build/signoff/quatiq COMMIT=a118581
+RUN ?= build/signoff/quatiq
+datasheet: setup
+	@test -n "$(COMMIT)" || { echo "datasheet: COMMIT= names the commit of the run"; exit 2; }
+	python3 -m measure.datasheet $(RUN) --commit $(COMMIT) --out doc/characteristics.rst
+
+# the datasheet's plots from a run's trim and model benches at tt
+PLOTS ?= transfer dnl rail spectrum
+plots: setup
+	python3 doc/plots.py $(RUN) --only $(PLOTS)
 
 # LU.b and wide-metal spacing of the drawn bank, measured beside the kit's DRC
 GDS ?= build/layout/tiq_bank.gds

@@ -25,11 +25,13 @@ def input_steps(time, vin):
 
 
 def sample_leads(sampled_at, crossings):
-    """Lead of each sampling edge over the last step before it, and the index of that step (-1 for none)."""
+    """Lead of each sampling edge over the last step before it, and the index of that step (-1 for none).
+
+    The lead runs from VIN's mid-scale crossing to the clock's, both at the macro's pins.
+    """
     last = np.searchsorted(crossings, sampled_at, side="right") - 1
     leads = np.where(last >= 0, sampled_at - crossings[np.maximum(last, 0)], np.nan)
-    following = last + 1
-    holds = np.where(following < len(crossings), crossings[np.minimum(following, len(crossings) - 1)] - sampled_at, np.inf)
+    holds = np.append(crossings, np.inf)[last + 1] - sampled_at
     if np.any(holds < MIN_HOLD):
         edge = sampled_at[np.argmin(holds)]
         raise MeasureError(f"the input steps {np.min(holds) * 1e9:.2f} ns after the sampling edge at {edge * 1e9:.2f} ns")
