@@ -302,10 +302,10 @@ def render(rows, config, commit, command):
         if row.samples:
             values = list(figures.values())
             missing = len(row.places) - len(figures)
-            text = f"{number(min(values))} to {number(max(values))}" if values else "open"
-            cells.append(text + (f", {missing} open" if missing else ""))
+            words = [f"{number(min(values))} to {number(max(values))}"] if values else []
+            cells.append(", ".join(words + ([f"{missing} open"] if missing else [])))
         else:
-            cells.append("none")
+            cells.append("not run")
         body.append([row.name, limit_text(row), row.unit or "none"] + cells)
     lines += list_table(["Row", "Limit", "Unit"] + corners + ["Samples"], body)
 

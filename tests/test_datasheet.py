@@ -67,7 +67,7 @@ def test_characteristics_of_a_clean_run(tmp_path):
 def test_every_corner_table(tmp_path):
     text = render(make_run(tmp_path))
     assert table_row(text, "dnl_mismatch") == ["at most 0.5", "LSB", "not run", "not run", "0.146 to 0.198"]
-    assert table_row(text, "sine_codes") == ["at least 16", "none", "not run", "12", "none"]
+    assert table_row(text, "sine_codes") == ["at least 16", "none", "not run", "12", "not run"]
     assert "no bench in the configuration yet and no figure: model_enob" in text
 
 
@@ -95,6 +95,15 @@ def test_missing_sample_of_a_pending_row_is_open(tmp_path):
     text = datasheet.build(run, "project.toml", COMMIT, "the command", CASES, str(pending))
     assert table_row(text, "dnl_mismatch")[-1] == "0.146 to 0.151, 1 open"
     assert "open has no value in this run" in text
+
+
+def test_pending_row_without_any_value_is_open(tmp_path):
+    lines = [line for line in case_lines() if not line.startswith("dnl_mismatch,")]
+    pending = tmp_path / "pending"
+    pending.write_text("project:spec:dnl_mismatch  every sample voided\n")
+    text = datasheet.build(make_run(tmp_path, lines), "project.toml", COMMIT, "the command", CASES, str(pending))
+    assert table_row(text, "dnl_mismatch")[-1] == "3 open"
+    assert table_row(text, "DNL after trim, mismatch samples (dnl_mismatch)")[1:4] == ["open", "n/a", "open"]
 
 
 @pytest.mark.parametrize("value", ["nan", "", "0.1 LSB", "inf"])

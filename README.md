@@ -274,6 +274,9 @@ make layout                            # the drawn quantizer bank, build/layout/
 make layout-png                        # its picture, doc/tiq_bank_layout.png
 make signoff CONFIG=signoff/tiq_bank.toml   # the drawn bank alone: DRC, LVS, extraction and its DNL
 make rules                             # LU.b and wide-metal spacing of the drawn bank (GDS=, CELL= to change the input)
+make jump-lead                         # outside CI: shortest lead of a full-scale input step at tt and ss_cold (doc/datasheet.rst)
+make datasheet RUN=build/signoff/quatiq COMMIT=...   # doc/characteristics.rst from a sign-off run's values
+make plots RUN=build/signoff/quatiq    # the datasheet's plots from the run's trim and model benches (PLOTS= for some)
 ```
 
 Two of the kit's rules are also measured by the project's own scripts, which take a GDS file and optionally a cell (`python3 layout/latchup.py GDS [CELL]`), flatten the cell and print one figure on their last line. The layer numbers, the layer derivations and the rule values are read from the kit's KLayout tech files under $PDK_ROOT at every run.
@@ -300,4 +303,4 @@ The CPU time of each run of a sign-off run is read with `python3 -m measure.cpu_
 | measure/ | measurements in Python (numpy, scipy), run after the benches |
 | tests/ | tests of the measurement code, the encoder's netlist and the retyped decks; tests/cases/ holds their inputs and tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations (the whole converter, and the drawn bank alone), the locked limits and the pending list |
-| doc/ | design review, design failures and datasheet |
+| doc/ | design review, design failures, and the datasheet with its generated characteristics and plots (doc/plots.py) |
