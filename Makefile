@@ -66,7 +66,7 @@ jump-lead: setup layout
 	  signoff sim benches/jump_lead.toml jump_lead --corner $$corner -j 1 --out build/jump_lead/$$corner || status=1; \
 	done; exit $$status
 
-# doc/characteristics.rst from a sign-off run: make datasheet RUN=build/signoff/quatiq COMMIT=a118581
+# doc/characteristics.rst from a sign-off run: make datasheet RUN=build/signoff/quatiq COMMIT=953f016
 RUN ?= build/signoff/quatiq
 datasheet: setup
 	@test -n "$(COMMIT)" || { echo "datasheet: COMMIT= names the commit of the run"; exit 2; }

@@ -36,7 +36,7 @@ plt.rcParams.update({"font.size": 9, "figure.figsize": (6, 4), "figure.dpi": 100
 
 
 def save(figure, path, source):
-    # a dense spectrum in full colour comes to about 60 kB; 64 colours keep every plot near 25 kB
+    # a dense spectrum in full colour comes to about 60 kB, so every plot is cut to 64 colours
     figure.tight_layout()
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
@@ -67,7 +67,7 @@ def trim_transfer(folder):
             raise MeasureError(f"the trim bench's log prints no {name}")
     code = int(printed["code"])
     next_code = code + 1 if code < trim_bench.TOP_CODE else None
-    # the sweep's parts depend on the codes alone; the pins' supply only scales their levels
+    # the sweep's parts depend on the codes alone, so any supply will do for the pins
     _, parts = trim_decks.sweep_plan([0.0] * 5, code, next_code, 1.0)
     header, rows = trim_bench.read_record(os.path.join(folder, "static_27.txt"))
     levels = trim_bench.static_transitions(trim_bench.part(header, rows, parts["full"]))

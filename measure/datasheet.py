@@ -115,7 +115,7 @@ def pending_rows(path, config_name):
 # run
 
 def read_values(path, rows):
-    """Every value of values.csv on its row and place; anything unknown is an error."""
+    """Every value of values.csv on its row and place. A value that the configuration does not expect is an error."""
     by_name = {row.name: row for row in rows}
     try:
         with open(path, newline="") as handle:

@@ -50,7 +50,7 @@ def shortest_lead(leads, wrong):
     leads = np.asarray(leads, dtype=float)
     wrong = np.asarray(wrong, dtype=bool)
     if not np.any(wrong):
-        raise MeasureError(f"every word is right down to {np.min(leads) * 1e9:.2f} ns; the bench needs shorter leads")
+        raise MeasureError(f"every word is right down to {np.min(leads) * 1e9:.2f} ns, so the bench needs shorter leads")
     worst = float(np.max(leads[wrong]))
     right = leads[leads > worst]
     if right.size == 0:

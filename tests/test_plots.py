@@ -32,8 +32,8 @@ def trim_run(run, dnl="0.0000", error="0.0000"):
 
 
 def model_run(run, samples=plots.SINE_SAMPLES):
-    """The model bench's files, which its own bench does not write yet: rail.txt is a made-up
-    case, and the sine is drawn here from an ideal quantizer."""
+    """The model bench's files. That bench is not written yet, so rail.txt is a made-up case
+    and the sine is drawn here from an ideal quantizer."""
     folder = run / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
     shutil.copy(CASES / "model_rail.txt", folder / "rail.txt")
