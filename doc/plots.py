@@ -163,7 +163,7 @@ def spectrum(samples):
 
 def plot_spectrum(folder, path):
     source = os.path.join(folder, "model_sine.txt")
-    index, output = read_columns(source, ("sample", "code"))
+    index, _, output = read_columns(source, ("sample", "vin", "code"))
     index = whole_numbers(index, source, "a sample")
     output = whole_numbers(output, source, "a code")
     if len(index) != SINE_SAMPLES or np.any(index != np.arange(SINE_SAMPLES)):

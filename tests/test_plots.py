@@ -40,7 +40,8 @@ def model_run(run, samples=plots.SINE_SAMPLES):
     index = np.arange(samples)
     sine = 7.5 + 7.4 * np.sin(2 * np.pi * 1021 * index / plots.SINE_SAMPLES)
     codes = np.clip(np.round(sine), 0, 15).astype(int)
-    np.savetxt(folder / "model_sine.txt", np.column_stack([index, codes]), fmt="%d", header="sample code", comments="")
+    np.savetxt(folder / "model_sine.txt", np.column_stack([index, np.full(len(index), 0.49), codes]), fmt="%g",
+               header="sample vin code", comments="")
     return folder
 
 
