@@ -77,3 +77,29 @@ def test_without_run_folder_fails():
     result = subprocess.run([sys.executable, "-m", "measure.logic"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode != 0 and "reset_unknowns" not in result.stdout
+
+
+SEARCH_LOG = """part /x/model_part_slow_rail.txt at 27.0 C: bracket 15, T8 0.484548 V there, 0.490300 V one code up
+check first_search_on_bracket pass
+check done_raised pass
+halved counts: code 16
+check held_start_keeps_code fail
+end of search bench, 1 failures
+benches/trim_search_model_tb.sv:146: $finish called at 153551000 (1ps)
+"""
+
+
+def test_search_bench_log_gives_failures_bracket_and_halved_code():
+    failed, bracket, halved = logic.search_result(SEARCH_LOG)
+    assert failed == ["held_start_keeps_code"]
+    assert (bracket, halved) == (15, 16)
+
+
+def test_search_bench_log_with_a_stray_line_fails():
+    with pytest.raises(logic.LogicError, match="unparsed line"):
+        logic.search_result(SEARCH_LOG.replace("check done_raised pass", "check done_raised maybe"))
+
+
+def test_search_bench_cut_short_fails():
+    with pytest.raises(logic.LogicError, match="did not reach its end"):
+        logic.search_result(SEARCH_LOG.split("end of search")[0])
