@@ -353,7 +353,7 @@ The sign-off run of commit 1d01603 on a clean clone (`.ci/run`, 8 cores, empty H
 | tiq_bank: bank_dc (the bank's own configuration) | 5 | 0.2 | 0.04 (ff_hot) | | 5 |
 | whole run | 112 | 130.9 in ngspice, 139.7 in all | 10.69 | | 165 |
 
-The whole run is within its 165 CPU minutes and leaves 25 of them. Against the sign-off run of commit a118581 (123.1 CPU minutes in ngspice), the model and its fault add 11.1 minutes in ngspice, and the same benches took 3.3 minutes less, within the run-to-run spread of this machine: the sine at tt took 9.97 to 11.64 minutes in four earlier runs with the same deck. Over their share a run are the sine by up to 34 %, supply and jump by up to 11 and 64 %, the trim run at ss_cold by 7 %, and the rail benches that keep the 500 MHz clock or the loop's three input points by up to three times. A single run stays within 12 minutes, the sine at tt with the least margin.
+The whole run is within its 165 CPU minutes and leaves 25 of them. The sign-off run of commit 60ebf2f, which changed no simulation and gave an identical values.csv, took 138.0 CPU minutes in ngspice and 147.1 in all by `times`, the sine at tt 10.84 minutes and the trim run at ss_cold 3.32, so the whole run varies by about 5 % from one CI run to the next on this machine. Against the sign-off run of commit a118581 (123.1 CPU minutes in ngspice), the model and its fault add 11.1 minutes in ngspice, and the same benches took 3.3 minutes less, within the run-to-run spread of this machine: the sine at tt took 9.97 to 11.64 minutes in four earlier runs with the same deck. Over their share a run are the sine by up to 34 %, supply and jump by up to 11 and 64 %, the trim run at ss_cold by 7 %, and the rail benches that keep the 500 MHz clock or the loop's three input points by up to three times. A single run stays within 12 minutes, the sine at tt with the least margin.
 
 ## Using it
 
