@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/quatiq.toml
 
-.PHONY: setup layout layout-png rules ramp test signoff bench crossings mismatch trim-check power_sine_codes jump-lead datasheet plots clean
+.PHONY: setup layout layout-png rules ramp test signoff bench crossings mismatch trim-check power_sine_codes jump-setup datasheet plots clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -72,10 +72,10 @@ power_sine_codes: setup layout
 	python3 -m measure.sine_agreement build/sine_codes/power_ss_cold/spec/power/ss_cold build/sine_codes/model_ss_cold/spec/model/ss_cold -40 1.08 2.7 || status=1; \
 	exit $$status
 
-# outside CI: shortest lead of a full-scale input step before the sampling edge
-jump-lead: setup layout
+# outside CI: shortest setup time of a full-scale input step before the sampling edge
+jump-setup: setup layout
 	status=0; for corner in tt ss_cold; do \
-	  signoff sim benches/jump_lead.toml jump_lead --corner $$corner -j 1 --out build/jump_lead/$$corner || status=1; \
+	  signoff sim benches/jump_setup.toml jump_setup --corner $$corner -j 1 --out build/jump_setup/$$corner || status=1; \
 	done; exit $$status
 
 # doc/characteristics.rst from a sign-off run: make datasheet RUN=build/signoff/quatiq COMMIT=953f016

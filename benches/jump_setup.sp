@@ -1,14 +1,14 @@
-quatiq lead of a full-scale input step before the sampling edge, code 16
+quatiq setup of a full-scale input step before the sampling edge, code 16
 .include harness.sp
 .include code16.sp
 
 vclk clk_s 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 
 * Full-scale steps between VMID - 260 mV and VMID + 260 mV (codes 0 and 15 at
-* every corner), one up and one down for each lead L of 0.2 to 0.8 ns in 0.1 ns steps, 1.0, 1.3,
+* every corner), one up and one down for each setup L of 0.2 to 0.8 ns in 0.1 ns steps, 1.0, 1.3,
 * 1.5, 2.5 and 3.5 ns. Each value is held for two clocks, and step k ends L
 * ahead of the rising edge at 5 + 4k ns, with 100 ps edges as in the jump bench.
-* Leads between 1.5 and 2.5 ns are left out, because they would move the input
+* Setups between 1.5 and 2.5 ns are left out, because they would move the input
 * less than 0.5 ns after the edge before, or just ahead of it.
 .param vmid=0.49
 vvin vin_s 0 pwl(0.0n {vmid-0.26} 4.7n {vmid-0.26} 4.8n {vmid+0.26} 8.7n {vmid+0.26} 8.8n {vmid-0.26} 12.6n {vmid-0.26}
@@ -30,6 +30,6 @@ save v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0)
 tran 100p 101n
 set wr_singlescale
 set wr_vecnames
-wrdata jump_lead.txt v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0)
+wrdata jump_setup.txt v(vin) v(clk) v(vdd) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

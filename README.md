@@ -180,7 +180,7 @@ flow/config.mk and flow/constraint.sdc take the search through the kit's stock O
 | inputs | driven by sg13g2_buf_4 |
 | outputs | 10 fF load |
 
-The flow bench (`python3 -m measure.flow`, no corners) runs the flow in its run folder, with WORK_HOME, HOME and every result and log there and one core, then reads the final database (6_final.odb, with the flow's extracted 6_final.spef) with openroad. violations adds the detailed router's DRC markers, the nets that check_antennas flags and the nets without wires. The worst setup and hold slacks come from one session for each corner, each with that corner's Liberty alone and the committed SDC, and the bench prints the worse of the two corners. A failed flow step, a missing result, and a count or slack that cannot be read each make it exit non-zero. From `signoff sim signoff/quatiq.toml flow --corner tt -j 1` on commit cf5dc26:
+The flow bench (`python3 -m measure.flow`, no corners) runs the flow in its run folder, with WORK_HOME, HOME and every result and log there and one core, then reads the final database (6_final.odb, with the flow's extracted 6_final.spef) with openroad. violations adds the detailed router's DRC markers, the nets that check_antennas flags and the nets without wires. The worst setup and hold slacks come from one openroad run for each corner, each with that corner's Liberty alone and the committed SDC, and the bench prints the worse of the two corners. A failed flow step, a missing result, and a count or slack that cannot be read each make it exit non-zero. From `signoff sim signoff/quatiq.toml flow --corner tt -j 1` on commit cf5dc26:
 
 | figure | slow | fast |
 |---|---|---|
@@ -379,7 +379,7 @@ make layout-png                        # its picture, doc/tiq_bank_layout.png
 make signoff CONFIG=signoff/tiq_bank.toml   # the drawn bank alone: DRC, LVS, extraction and its DNL
 make rules                             # LU.b and wide-metal spacing of the drawn bank (GDS=, CELL= to change the input)
 make power_sine_codes                  # outside CI: the transistor sine against the model, sample by sample, at tt and ss_cold
-make jump-lead                         # outside CI: shortest lead of a full-scale input step at tt and ss_cold (doc/datasheet.rst)
+make jump-setup                         # outside CI: shortest setup time of a full-scale input step at tt and ss_cold (doc/datasheet.rst)
 make datasheet RUN=build/signoff/quatiq COMMIT=...   # doc/characteristics.rst from a sign-off run's values
 make plots RUN=build/signoff/quatiq    # the datasheet's plots from the run's trim and model benches (PLOTS= for some)
 ```
