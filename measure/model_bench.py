@@ -14,8 +14,8 @@ from measure import delay as delay_measure
 from measure import model_decks, trim_decks
 from measure.codes import LEVELS, MeasureError, inl, transitions
 from measure.enob import enob
-from measure.levels import LSB, VMID
-from measure.trim_bench import FAILURES, analysis_temperatures, corner_settings, crossing, read_record, record_column
+from measure.levels import LSB
+from measure.trim_bench import Runner, corner_settings, crossing, read_record, record_column
 
 PARALLEL = 2
 NOMINAL_CODE = 16
@@ -43,60 +43,31 @@ def temperature_name(temp):
     return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
 
 
-def check_temperatures(log_text, wanted, deck):
-    found = sorted(set(round(temp, 2) for temp in analysis_temperatures(log_text)))
-    if found != sorted(set(round(temp, 2) for temp in wanted)):
-        raise MeasureError(f"{deck}: analyses ran at {found} C, not at {sorted(set(wanted))} C")
-
-
-class Decks:
-    """ngspice runs, PARALLEL at a time, each with its own deck and log."""
-
-    def __init__(self, folder):
-        self.folder = folder
-        self.cpu = {}
-
-    def run(self, decks):
-        """decks: name -> (text, temperatures). Returns name -> log text."""
-        pending = list(decks)
-        running = {}
-        logs = {}
-        try:
-            while pending or running:
-                while pending and len(running) < PARALLEL:
-                    name = pending.pop(0)
-                    path = os.path.join(self.folder, f"{name}.sp")
-                    with open(path, "w") as handle:
-                        handle.write(decks[name][0])
-                    log = open(os.path.join(self.folder, f"{name}.log"), "w")
-                    process = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=log,
-                                               stderr=subprocess.STDOUT)
-                    running[name] = (process, log)
-                finished = []
-                for name, (process, log) in running.items():
-                    pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-                    if pid:
-                        finished.append((name, status, usage))
-                if not finished:
-                    sleep(0.2)
-                    continue
-                for name, status, usage in finished:
-                    process, log = running.pop(name)
-                    log.close()
-                    self.cpu[name] = usage.ru_utime + usage.ru_stime
-                    with open(os.path.join(self.folder, f"{name}.log")) as handle:
-                        text = handle.read()
-                    code = os.waitstatus_to_exitcode(status)
-                    if code != 0 or re.search(FAILURES, text, re.I | re.M):
-                        raise MeasureError(f"{name}: ngspice failed (exit {code}), see {name}.log")
-                    check_temperatures(text, decks[name][1], name)
-                    logs[name] = text
-        finally:
-            for process, log in running.values():
-                process.kill()
-                process.wait()
-                log.close()
-        return logs
+def run_decks(runner, decks):
+    """decks: name -> (text, temperatures), PARALLEL at a time. Returns name -> log text."""
+    pending = list(decks)
+    running = []
+    logs = {}
+    try:
+        while pending or running:
+            while pending and len(running) < PARALLEL:
+                name = pending.pop(0)
+                running.append((name, runner.start(name, decks[name][0])))
+            finished = [entry for entry in running if runner.done(entry[1])]
+            if not finished:
+                sleep(0.2)
+                continue
+            for entry in finished:
+                running.remove(entry)
+                name, job = entry
+                logs[name] = runner.finish(job, tuple(decks[name][1]))
+    finally:
+        # a failed deck stops the others
+        for _, (_, process, log) in running:
+            process.kill()
+            process.wait()
+            log.close()
+    return logs
 
 
 def printed(log_text, name):
@@ -482,12 +453,12 @@ def main():
         raise MeasureError(f"the corner's temperature {corner_temp:g} C is not one of the characterised ones")
     rail_block = os.path.join(root, "benches", "rail_block.sp")
     harness = os.path.join(root, "benches", "harness.sp")
-    decks = Decks(folder)
+    runner = Runner(folder)
 
     # block characterisation, and the whole converter's levels at code 16
     converter, parts = trim_decks.static_deck(header, netlist, harness, corner_temp, vdd, NOMINAL_CODE,
                                               record="converter.txt")
-    logs = decks.run({
+    logs = run_decks(runner, {
         "converter": (converter, [corner_temp]),
         "rail": (model_decks.rail_deck(header, netlist, rail_block, vdd), model_decks.TEMPERATURES),
         "bank": (model_decks.bank_deck(header, netlist), model_decks.TEMPERATURES),
@@ -500,7 +471,7 @@ def main():
     bank = bank_figures(folder, corner_temp)
     delays = delay_figures(folder)
     latch = latch_figures(folder, vdd)
-    logs.update(decks.run({"noise": (model_decks.noise_deck(header, netlist, corner_temp, bank["corner_trips"]),
+    logs.update(run_decks(runner, {"noise": (model_decks.noise_deck(header, netlist, corner_temp, bank["corner_trips"]),
                                      [corner_temp])}))
     noise = noise_figures(logs["noise"], bank["gain"])
 
@@ -574,7 +545,7 @@ def main():
     print(f"rail_tau2_us = {step['rail_tau2'] * 1e6:.3f}")
     print(f"rail_fit_ratio = {step['rail_fit_ratio']:.3f}")
     print(f"vq_code16_v = {rail['vq_code'][NOMINAL_CODE]:.5f}")
-    for name, seconds in decks.cpu.items():
+    for name, seconds in runner.cpu.items():
         print(f"model: {name} took {seconds:.1f} s of CPU", file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

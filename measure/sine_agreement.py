@@ -1,7 +1,6 @@
 """Codes of the power bench's transistor sine against the model's on the same samples."""
 
 import os
-import re
 import sys
 
 import numpy as np
@@ -16,13 +15,6 @@ CLOCK_DELAY_NS = 1.0
 CLOCK_EDGE_NS = 0.05
 
 
-def printed(text, name):
-    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise MeasureError(f"the power log prints {name} {len(found)} times")
-    return float(found[0])
-
-
 def transistor_codes(power_folder):
     path = os.path.join(power_folder, "power.txt")
     return sine_codes(read_header(path), load_wrdata(path))
@@ -31,8 +23,8 @@ def transistor_codes(power_folder):
 def model_codes(root, model_folder, power_folder, corner):
     with open(os.path.join(power_folder, "run.log")) as handle:
         text = handle.read()
-    offset = printed(text, "sine_offset_v")
-    amplitude = printed(text, "sine_amplitude_v")
+    offset = model_bench.printed(text, "sine_offset_v")
+    amplitude = model_bench.printed(text, "sine_amplitude_v")
     program = model_bench.compile_model(root, model_folder, "agreement", "model_params.txt")
     record = model_bench.run_model(model_folder, program, "model_sine_agreement", dict(
         corner, mode="sine", trim=16, offset=f"{offset:.6f}", amplitude=f"{amplitude:.6f}",

@@ -35,9 +35,15 @@ def analysis_temperatures(log_text):
 
 
 def check_temperature(log_text, wanted):
+    """Every analysis ran at wanted, or, for several temperatures, each ran and no other."""
     temps = analysis_temperatures(log_text)
     if not temps:
         raise MeasureError("the log names no analysis temperature")
+    if isinstance(wanted, (tuple, list)):
+        found = sorted({round(temp, 2) for temp in temps})
+        if found != sorted({round(temp, 2) for temp in wanted}):
+            raise MeasureError(f"analyses ran at {found} C, not at {sorted(set(wanted))} C")
+        return
     wrong = [temp for temp in temps if abs(temp - wanted) > 0.01]
     if wrong:
         raise MeasureError(f"analysis ran at {wrong[0]:g} C, not {wanted:g} C")

@@ -407,3 +407,10 @@ def test_slow_ramp_check_needs_the_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(MeasureError, match="no compiled models"):
         trim_check.spice_environment(str(tmp_path))
+
+
+def test_several_temperatures_must_each_have_run():
+    log = "Doing analysis at TEMP = 27.000000 and TNOM = 27\nDoing analysis at TEMP = -40.000000 and TNOM = 27\n"
+    trim_bench.check_temperature(log, (27.0, -40.0))
+    with pytest.raises(MeasureError, match="not at"):
+        trim_bench.check_temperature(log, (27.0, -40.0, 105.0))
