@@ -384,3 +384,8 @@ The first read each level's rise and fall delays on full-scale ramps from rest a
 The second read the delays on near-Nyquist sines of the bank with its latches held in precharge, at -1 dBFS of the bank's own full scale and at 1.4 times that, with base and term fitted for each level and direction, and added the latch's aperture (25 to 45 ps, from one slice against ramps that cross its reference at set times from the clock edge). It agreed on 80 % of the samples at ss_cold, every sample within one code, and read 3.45 bits against 3.70. Each level had only two slopes, and several fits came out with a negative base.
 
 The third keeps one slope term for each direction and a base for each level, fitted over both sines together. It agrees on 84.8 % of the samples at ss_cold (3.655 against 3.702 bits on those samples) but on 60.5 % at tt (3.391 against 3.680), where the model answers the falling crossings late. Moving the falling bases 60 ps earlier gave 73 % and 3.50 bits at tt. The same sines with the latches clocked, each output averaged over one clock period, agreed on only 47 % at tt, and a single-pole level with a window of the input, fitted to the sines' crossings, missed some of them by more than 2 ns. The third way is kept. model_enob stays open at tt (3.437 bits) and sf_cold (3.370 bits), and model_enob_met holds ss_cold, ff_hot and fs_cold (3.647, 3.842 and 3.641 bits, sign-off run of commit 1d01603).
+
+Model rail's step response
+--------------------------
+
+A two-time-constant fit to the rail's normalised response after each code step (model bench, working copy of commit a2a7abf at tt) put its shares at the bound of 5 with time constants of 0.45 and 0.55 us and missed the residue by up to 59 mV. The rail first slews for about 300 ns (0.6 mV/ns from code 0 to 16), overshoots by 15 mV and then rings slowly about its new level, which no sum of two decaying exponentials follows. A fit from 0.5 us on still placed the residue at 10 us at 0.06 mV against the 0.21 mV simulated. The model now follows the envelope of the residue, the largest left from each time on over both steps, fitted on a log scale, which is what the settle counts are sized by: 182 mV times 0.4 % at 10 us against 0.28 %, and within a factor of 2.1 to 2.3 over 0.2 to 30 us at every corner (rail_fit_ratio, sign-off run of commit 1d01603). With it the halved counts fail on the slow-rail part of the logic bench, and the full counts pass.
