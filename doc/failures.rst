@@ -388,4 +388,4 @@ The third keeps one slope term for each direction and a base for each level, fit
 Model rail's step response
 --------------------------
 
-A two-time-constant fit to the rail's normalised response after each code step (model bench, working copy of commit a2a7abf at tt) put its shares at the bound of 5 with time constants of 0.45 and 0.55 us and missed the residue by up to 59 mV. The rail first slews for about 300 ns (0.6 mV/ns from code 0 to 16), overshoots by 15 mV and then rings slowly about its new level, which no sum of two decaying exponentials follows. A fit from 0.5 us on still placed the residue at 10 us at 0.06 mV against the 0.21 mV simulated. The model now follows the envelope of the residue, the largest left from each time on over both steps, fitted on a log scale, which is what the settle counts are sized by: 182 mV times 0.4 % at 10 us against 0.28 %, and within a factor of 2.1 to 2.3 over 0.2 to 30 us at every corner (rail_fit_ratio, sign-off run of commit 1d01603). With it the halved counts fail on the slow-rail part of the logic bench, and the full counts pass.
+A two-time-constant fit to the rail's normalised response after each code step (model bench, working copy of commit a2a7abf at tt) put its shares at the bound of 5 with time constants of 0.45 and 0.55 us and missed the residue by up to 59 mV. The rail first slews for about 300 ns (0.6 mV/ns from code 0 to 16), overshoots by 15 mV and then rings slowly about its new level, which no sum of two decaying exponentials follows. A fit from 0.5 us on still placed the residue at 10 us at 0.06 mV against the 0.21 mV simulated. The model now follows the envelope of the residue, the largest left from each time on over both steps, fitted on a log scale, which is what the settle counts are sized by: after a 182 mV step it leaves 0.88 mV at 10 us against the envelope's 0.51 mV, and stays within a factor of 2.1 to 2.3 over 0.2 to 30 us at every corner (rail_fit_ratio, sign-off run of commit 1d01603). With it the halved counts fail on the slow-rail part of the logic bench, and the full counts pass.
