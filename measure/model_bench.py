@@ -18,7 +18,7 @@ from measure.levels import LSB
 from measure.trim_bench import Runner, corner_settings, crossing, read_record, record_column
 
 PARALLEL = 2
-NOMINAL_CODE = 16
+NOMINAL_CODE = model_decks.NOMINAL_CODE
 
 # coherent sine near Nyquist: 2031 cycles in 4096 samples of 500 MS/s
 SINE_SAMPLES = 4096

@@ -1,6 +1,7 @@
 """ngspice decks that characterise the blocks for the real-number model."""
 
 from measure.levels import VMID
+from measure.trim_decks import code_levels
 
 TOP_CODE = 31
 NOMINAL_CODE = 16
@@ -82,10 +83,6 @@ def preamble(title, header, netlist, temp, extra=()):
     lines += [f'.include "{path}"' for path in extra]
     lines.append(f".temp {temp:g}")
     return "\n".join(lines) + "\n"
-
-
-def code_levels(code, vdd):
-    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(4, -1, -1)]
 
 
 def code_index_pwl(vdd, bit):
